@@ -130,7 +130,7 @@ def test_lane_deck_uses_every_cell(tmp_path):
     header.write_text("* tt\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
-    deck, _, _, _ = lane.write_deck(str(tmp_path), str(header), str(netlist), lane.CODES, 1.0, False)
+    deck, _, _, _ = lane.write_deck(str(tmp_path), str(header), str(netlist), lane.CODES["tt"], 1.0, False)
     text = open(deck).read()
     assert f".include {netlist}" in text
     assert "behavioural" not in text
@@ -143,3 +143,19 @@ def test_lane_deck_uses_every_cell(tmp_path):
 def test_lane_bench_lists_every_cell():
     benches = {bench["name"]: bench for bench in CONFIGURATION["bench"]}
     assert set(benches["lane"]["cell"]) == set(CELLS)
+
+
+def test_supplies_come_before_the_hundredth_port():
+    # ngspice 45 reads a port past the hundredth as a parameter of the same name, and vdd is one
+    for path in list(CELLS.values()) + list(PARENTS.values()):
+        for name, (ports, _) in subcircuits(os.path.join(ROOT, path)).items():
+            for supply in ("vdd", "vss"):
+                if supply in ports:
+                    assert ports.index(supply) < 99, f"{name}: {supply} is port {ports.index(supply) + 1}"
+
+
+def test_delay_line_matches_its_generator(tmp_path):
+    sys.path.insert(0, os.path.join(ROOT, "analog"))
+    import generate_delayline
+    with open(os.path.join(ROOT, "analog", "delayline.sp")) as handle:
+        assert handle.read() == generate_delayline.delayline(generate_delayline.DEFAULTS)
