@@ -3,33 +3,11 @@ Clock path with dividers under delay code changes
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../analog/clkbuf.sp
 .include ../analog/delayline.sp
+.include ../analog/tspc_div2.sp
 
 .param vdd=0.70 rfac=1.0 cfac=1.0
 .param cw={0.15f*cfac}
 .param high={vdd/2+0.15} low={vdd/2-0.15}
-
-* Divide by 2 with active-high reset
-* For runs by hand; the sign-off tool simulates the lane's own tspc_div2 cell in its place.
-* True single-phase clock flip-flop with its inverted output fed back; reset pulls the second stage low.
-.subckt tspc_div2 clk rst q qb vdd vss
-Nfirst_hold firsthold qb vdd vdd pmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07 $ series pair, samples qb while clk is low
-Nfirst_up first clk firsthold vdd pmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07 $ series pair, samples qb while clk is low
-Nfirst_down first qb vss vss nmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07 $ samples qb
-Nsecond_up second clk vdd vdd pmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07 $ precharge while clk is low
-Nsecond_down second first secondhold vss nmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07 $ evaluates on the rising edge
-Nsecond_clock secondhold clk vss vss nmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07 $ evaluates on the rising edge
-Nreset second rst vss vss nmos_lvt nfin=4 asej=3.56e-15 adej=3.56e-15 psej=2.82e-07 pdej=2.82e-07 $ beats the precharge
-Nthird_up qb second vdd vdd pmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07 $ sets the state
-Nthird_clock qb clk thirdhold vss nmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07 $ clears the state while clk is high
-Nthird_down thirdhold second vss vss nmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07 $ clears the state while clk is high
-Nout_up q qb vdd vdd pmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07 $ drives the next divider
-Nout_down q qb vss vss nmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07 $ drives the next divider
-Cw_first first 0 {cw}
-Cw_second second 0 {cw}
-Cw_firsthold firsthold 0 {cw}
-Cw_secondhold secondhold 0 {cw}
-Cw_thirdhold thirdhold 0 {cw}
-.ends tspc_div2
 
 * Code line driver, as the logic's register output would drive it
 .subckt linedriver a y vdd vss
@@ -78,12 +56,14 @@ Cw_clk1b clk1b 0 {cw}
 Cw_clk500b clk500b 0 {cw}
 
 * Code lines, each from its own driver; the sources give the inverse of the line
-* Lines 1 to 31 and 33 to 63 jump together; line 32 alone walks the code between 31 and 32. The changes sit
-* 37 ps after a multiple of the clock period, at no particular phase of CK.
+* Lines 1 to 31 and 33 to 63 jump together; line 32 alone walks the code between 31 and 32. The code jumps 0 to 63,
+* 63 to 0 and 0 to 31, then walks 31 to 32 and back, 0.75 ns apart: longer than the line's delay and its drivers'
+* settling at every corner, so each change starts from a settled code. The changes sit 37 ps after a multiple of the
+* clock period, at no particular phase of CK.
 .param phase=37p
-Vlower lower 0 pwl(0 {vdd} {3.6n+phase} {vdd} {3.62n+phase} 0 {4.6n+phase} 0 {4.62n+phase} {vdd} {5.6n+phase} {vdd} {5.62n+phase} 0)
-Vwalkup walkup 0 pwl(0 {vdd} {3.6n+phase} {vdd} {3.62n+phase} 0 {4.6n+phase} 0 {4.62n+phase} {vdd} {10.6n+phase} {vdd} {10.62n+phase} 0 {11.6n+phase} 0 {11.62n+phase} {vdd})
-Vupper upper 0 pwl(0 {vdd} {3.6n+phase} {vdd} {3.62n+phase} 0 {4.6n+phase} 0 {4.62n+phase} {vdd})
+Vlower lower 0 pwl(0 {vdd} {3.6n+phase} {vdd} {3.62n+phase} 0 {4.35n+phase} 0 {4.37n+phase} {vdd} {5.1n+phase} {vdd} {5.12n+phase} 0)
+Vwalkup walkup 0 pwl(0 {vdd} {3.6n+phase} {vdd} {3.62n+phase} 0 {4.35n+phase} 0 {4.37n+phase} {vdd} {7.6n+phase} {vdd} {7.62n+phase} 0 {8.35n+phase} 0 {8.37n+phase} {vdd})
+Vupper upper 0 pwl(0 {vdd} {3.6n+phase} {vdd} {3.62n+phase} 0 {4.35n+phase} 0 {4.37n+phase} {vdd})
 Xline1 lower dly1 vdd 0 linedriver
 Xline2 lower dly2 vdd 0 linedriver
 Xline3 lower dly3 vdd 0 linedriver
@@ -214,7 +194,7 @@ Cw_dly63 dly63 0 {cw}
 .save v(ck) v(ckb) v(clk500) v(vdd) v(dly32) v(dly1)
 
 .control
-tran 1p 14.5n
+tran 1p 9.8n
 echo "delaystep: run done, counting edges"
 
 * Find the supply and the rising edges of CK and of the 500 MHz clock, sample by sample
@@ -228,14 +208,25 @@ let ckrises = ckabove[1,samples-1]*(1 - ckabove[0,samples-2])
 let divrises = divabove[1,samples-1]*(1 - divabove[0,samples-2])
 
 * Check that the dividers run at CK/16 before any code change
+let quietstart = -1
+let quietend = -1
 meas tran quietstart when v(clk500)=$&half rise=1 td=1.0n
 meas tran quietend when v(clk500)=$&half rise=1 td=$&quietstart
 let quietperiod = quietend - quietstart
+if quietstart lt 0 or quietend lt 0
+  echo "Error: the 500 MHz clock has no two rising edges before any code change"
+end
 if abs(quietperiod - 2n) gt 20p
   echo "Error: the 500 MHz clock runs at a period of $&quietperiod s before any code change"
 end
 
 * Count over whole 500 MHz periods around the jumps, 0 to 63, 63 to 0 and 0 to 31
+* The divided clock rises near 1.4, 3.4, 5.4, 7.4 and 9.4 ns: the jumps lie in the first three periods, the walk in
+* the fourth.
+let jumpstart = -1
+let jumpend = -1
+let walkstart = -1
+let walkend = -1
 meas tran jumpstart when v(clk500)=$&half rise=1 td=1.0n
 meas tran jumpend when v(clk500)=$&half rise=1 td=6.6n
 let window = (t gt jumpstart + 10p)*(t le jumpend + 10p)
@@ -245,8 +236,8 @@ let slips_jump = abs(ckjump - 16*divjump)
 echo "delaystep: jumps, $&ckjump CK edges against $&divjump divided edges"
 
 * Count over whole 500 MHz periods around the walk, 31 to 32 and back
-meas tran walkstart when v(clk500)=$&half rise=1 td=8.0n
-meas tran walkend when v(clk500)=$&half rise=1 td=12.4n
+meas tran walkstart when v(clk500)=$&half rise=1 td=6.6n
+meas tran walkend when v(clk500)=$&half rise=1 td=8.6n
 let window = (t gt walkstart + 10p)*(t le walkend + 10p)
 let ckwalk = mean(ckrises*window)*length(window)
 let divwalk = mean(divrises*window)*length(window)
@@ -255,13 +246,21 @@ echo "delaystep: walk, $&ckwalk CK edges against $&divwalk divided edges"
 if divwalk lt 1 or divjump lt 1
   echo "Error: a counting window holds no divided edge"
 end
+if jumpstart lt 0 or jumpend lt 0 or walkstart lt 0 or walkend lt 0
+  echo "Error: a counting window has no 500 MHz edge at one of its ends"
+end
 
 * Collect the CK crossings around the walk
 let crossings = vector(40)*0
 let found = 0
-let from = 10.0n
+let from = 7.0n
 while found lt 40
+  let crossing = -1
   meas tran crossing when v(ck)=$&half cross=1 td=$&from
+  if crossing lt 0
+    echo "Error: CK has no crossing after $&from s"
+    break
+  end
   let crossings[found] = crossing
   let from = crossing + 2p
   let found = found + 1
@@ -280,7 +279,7 @@ while index lt 39
 end
 let half_period_change_max_ps = vecmax(abs(halves - reference))*1e12
 let lasttime = crossings[39]
-if lasttime lt 12.0n
+if lasttime lt 9.0n
   echo "Error: the crossings end at $&lasttime s, before the walk is over"
 end
 
@@ -289,7 +288,12 @@ let jumpcrossings = vector(48)*0
 let found = 0
 let from = 3.5n
 while found lt 48
+  let crossing = -1
   meas tran crossing when v(ck)=$&half cross=1 td=$&from
+  if crossing lt 0
+    echo "Error: CK has no crossing after $&from s"
+    break
+  end
   let jumpcrossings[found] = crossing
   let from = crossing + 2p
   let found = found + 1

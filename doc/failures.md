@@ -43,3 +43,24 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
   parameter when one of that name exists; rx_lane had 117 ports with vdd last, and the corner header defines vdd, so
   the blocks were wired to a node named `{vdd}`. Fix: vdd and vss are the first ports of rx_lane, and a test keeps
   every supply port before the hundredth.
+- **The lane's operating point did not converge.** The gates used as load capacitors in the delay line leave inner
+  device nodes with no DC path, and the dynamic TSPC nodes are bistable. Fix: `.option rshunt=1e9` in the lane deck,
+  a 1 Gohm shunt on every node that draws under 1 nA.
+- **The first delay codes missed the eye's centre by up to 0.28 UI.** At delay code 32 the sampling instant sat
+  -0.24 UI from the centre at tt, -0.28 UI at ss_cold and +0.26 UI at ff_hot, against 0.1 UI. Cause: the codes were
+  set before the clock path's delay was known. Fix: per-corner hand codes in `benches/lane.py` from those offsets,
+  until training sets them.
+
+## Demultiplexer
+
+- **Hold at the first tree level of path O was 13.8 ps at ss_hot against 15 ps.** Setup at the first level of path E
+  was 19.5 ps at ss_cold. Cause: the retime flip-flop's clock passed four inverters, which loaded CKB and delayed the
+  retimed E bit, and the dividers' outputs rose slower than they fell. Fix: two inverters in the flip-flop's clock,
+  and four-fin evaluate and pull-up devices in the divider, so that q rises as fast as it falls. The `demux` bench then
+  shows at least 28 ps of setup and 36 ps of hold at ss_cold and ss_hot.
+
+## Clock path
+
+- **The clock bench took 21 to 26 CPU minutes a corner.** It ran one transient for each of the 64 codes. Fix: one
+  transient that walks the thermometer code line by line, with the same figures at tt (range 119.4 against 119.1 ps)
+  in 6 to 9 CPU minutes.
