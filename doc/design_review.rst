@@ -61,14 +61,14 @@ product must handle; minor means a budget is wrong but no row fails.
      - major
      - The ladder is the same at every corner; only the junction and pad capacitance scale with cfac.
      - ``detector`` bench at all five corners.
-     - Built. 16.27 dB, 7.52 dB/decade and 0.013 % at tt, ss_cold and ff_hot (``signoff sim ... detector``).
+     - Built. 16.27 dB, 7.52 dB/decade and 0.013 % at all five corners (``tests/test_detector.py``; the sign-off tool does not judge these rows yet, as the pending list says).
    * - R7
      - A jump of the delay code shortens a CK half-period until the dividers slip.
      - major
      - The delay line takes a thermometer code, one load a line, and the logic steps one line per clk500 cycle.
      - ``delaystep`` bench walks 31 to 32 and back and jumps 0 to 63 and back with the divider running (row
        ``delay_walk_slips``); the cocotb slip case is not built.
-     - Bench built. No slip on walks or jumps at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+     - Bench built. No slip on the walk at any corner (CI); no slip on the jumps at tt, ss_cold and ff_hot (``signoff sim ... delaystep``).
    * - R8
      - Offsets ahead of the slicers exceed the mean DAC and trim ranges.
      - major
@@ -99,14 +99,16 @@ product must handle; minor means a budget is wrong but no row fails.
      - major
      - A CPU budget per bench; benches spread over the cores.
      - The closing note of each change gives the wall time of CI and each bench's CPU minutes.
-     - {R12}
+     - Partly met. CI took 43 minutes on 8 cores against the 30-minute aim. Minutes a run under full load: lane 26
+       to 29 a corner (17 alone, against the plan's 6), demux 15, clock 9 to 12, delaystep 6 to 7, slicer 2 to 3,
+       headroom 1 to 2, ctle and meandac under 1.
    * - S1
      - A binary delay code stepping from 31 to 32 switches loads all along the chain while an edge is in flight, so
        the edge arrives up to 31 steps early.
      - major
      - A thermometer code of 63 lines from registers, so each step switches exactly one load.
      - ``delaystep`` bench (row ``delay_walk_slips``).
-     - Built. No slip while the code walks 31 to 32 and back, at every corner.
+     - Built. No slip while the code walks 31 to 32 and back, at every corner (CI).
    * - S2
      - When delay code 0 lies inside the eye, the left edge cannot be reached and centring errs by up to 0.2 UI.
      - major

@@ -47,7 +47,85 @@ each step of the code switches exactly one load; the logic will decode its 6-bit
 one step per clk500 cycle. The mean DAC takes its bias current from the bias block on `ibias`. The TIA has no PMOS
 cascode, so that it keeps its headroom at 0.665 V.
 
-PLACEHOLDER_RESULTS
+## Results
+
+Every figure below comes from the schematic, simulated by `signoff run signoff/kauri.toml` (the second half of
+`make test`) in CI on 2026-12-21, at the lane's hand-set codes; no figure comes from a model. A blank cell is a
+corner the row does not hold at, and a dash is a figure not measured yet. "(own)" marks the project's own rows,
+added from the design review. You can run one bench at one corner with
+`signoff sim signoff/kauri.toml BENCH --corner CORNER`. `doc/results_table.py` writes the table from the values that
+the last `signoff run` left in `build/signoff/kauri/spec/values.csv`. The lane compares 127 bits of PRBS7 after a 64-bit
+preamble at each corner, with no noise, jitter or mismatch, so its error count shows that the lane carries data,
+not a low error rate.
+
+<!-- results: written by doc/results_table.py -->
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status | bench |
+|---|---|---|---|---|---|---|---|---|---|
+| detector_loss_8g | ≥ 16 and ≤ 16.5 | dB | – | – | – | – | – | pending: tool: the detector model is a passive channel with no supply, so its deck never uses {vdd}, and the tool asks for a reason that the locked row cannot carry; tests/test_detector.py runs the deck at every corner: 16.27 dB at all five | `detector` |
+| detector_slope | ≥ 5 and ≤ 10 | dB/decade | – | – | – | – | – | pending: tool: as detector_loss_8g; tests/test_detector.py gives 7.52 dB/decade at all five corners | `detector` |
+| detector_pulse_vs_fft | ≤ 5 | % | – | – | – | – | – | pending: tool: as detector_loss_8g; tests/test_detector.py gives 0.013 % at all five corners | `detector` |
+| prbs7_errors | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | met | `lane` |
+| prbs7_errors_typical | ≤ 0 | bits | 0 |  |  |  |  | met | `lane` |
+| prbs7_bits | ≥ 127 | bits | 127 | 127 | 127 | 127 | 127 | met | `lane` |
+| eye_height | ≥ 50 | mVppd |  | 254.9 | 279.9 |  |  | met | `lane` |
+| eye_width | ≥ 0.5 | UI |  | 0.732 | 0.712 |  |  | met | `lane` |
+| latency | ≤ 6 | ns | – | – | – | – | – | pending: the logic (2:1 capture, 500 MHz register) and its d_cosim bridge are not built yet | `lane` |
+| energy | ≤ 1.2 | pJ/bit | 0.3026 |  |  |  |  | met | `lane` |
+| model_agreement | ≤ 20 | % | – | – | – | – | – | pending: the bit-by-bit model is not built yet | `lane` |
+| wireload_prbs7_errors | ≤ 0 | bits | – | – | – | – | – | pending: the wireload lane (every wire load doubled) is not built yet | `wireload` |
+| wireload_prbs7_bits | ≥ 127 | bits | – | – | – | – | – | pending: the wireload lane is not built yet | `wireload` |
+| wireload_eye_height | ≥ 50 | mVppd |  | – | – |  |  | pending: the wireload lane is not built yet | `wireload` |
+| wireload_eye_width | ≥ 0.5 | UI |  | – | – |  |  | pending: the wireload lane is not built yet | `wireload` |
+| wireload_latency | ≤ 6 | ns | – | – | – | – | – | pending: the wireload lane and the logic are not built yet | `wireload` |
+| wireload_energy | ≤ 1.2 | pJ/bit | – |  |  |  |  | pending: the wireload lane is not built yet | `wireload` |
+| ctle_peaking_low | ≤ 3 | dB |  | 1.524 | 1.178 |  |  | met | `ctle` |
+| ctle_peaking_high | ≥ 15 | dB |  | 26.46 | 24.02 |  |  | met | `ctle` |
+| meandac_full_scale | ≥ 300 | uA | 541.6 | 515.9 | 529.9 | 564.6 | 579.9 | met | `meandac` |
+| offset_after_trim | ≤ 12 | mV | – | – | – | – | – | pending: the mismatch bench (seeds 1 to 32 with delvtrand and a trim search) is not built yet | `offset` |
+| offset_before_trim | reported | mV | – | – | – | – | – | reported (stretch) | `offset` |
+| offset_seeds | ≥ 32 | seeds | – | – | – | – | – | pending: the mismatch bench is not built yet | `offset` |
+| training_time | ≤ 100 | us | – | – | – | – | – | pending: the training logic and the model are not built yet | `model` |
+| ber_at_100uapp | ≥ 12 | -log10(BER) | – | – | – | – | – | reported (stretch) | `model` |
+| logic_failures | ≤ 0 | tests | – |  |  |  |  | pending: the logic and its self-checking cocotb bench are not built yet | `logic` |
+| logic_tests | ≥ 10 | tests | – |  |  |  |  | pending: the logic's bench is not built yet | `logic` |
+| logic_reset_unknowns | ≤ 0 | outputs | – |  |  |  |  | pending: the logic's reset test in Icarus is not built yet | `logic` |
+| flow_setup_slack | ≥ 0 | ns | – |  |  |  |  | pending: the logic's OpenROAD flow script is not built yet | `flow` |
+| flow_hold_slack | ≥ 0 | ns | – |  |  |  |  | pending: the flow script is not built yet | `flow` |
+| flow_drc | ≤ 0 | violations | – |  |  |  |  | pending: the flow script is not built yet | `flow` |
+| flow_derate | ≥ 5 | % | – |  |  |  |  | pending: the flow script and its constraints are not built yet | `flow` |
+| flow_clk500_period | ≤ 2 | ns | – |  |  |  |  | pending: the flow's constraints are not built yet | `flow` |
+| flow_clk1g_period | ≤ 1 | ns | – |  |  |  |  | pending: the flow's constraints are not built yet | `flow` |
+| demux_setup_margin (own) | ≥ 15 | ps | 28.46 |  |  |  |  | met | `demux` |
+| demux_hold_margin (own) | ≥ 15 | ps | 40.1 |  |  |  |  | met | `demux` |
+| delay_range (own) | ≥ 94 | ps | 119.4 | 121.1 | 140.5 | 112.6 | 128.3 | met | `clock` |
+| delay_step (own) | ≤ 5 | ps | 1.933 | 1.966 | 2.303 | 1.825 | 2.079 | met | `clock` |
+| delay_monotonic (own) | ≥ 0.1 | ps | 1.827 | 1.863 | 2.152 | 1.722 | 1.95 | met | `clock` |
+| delay_walk_slips (own) | ≤ 0 | slips | 0 | 0 | 0 | 0 | 0 | met | `delaystep` |
+| tia_ctle1_headroom (own) | ≥ 0 | mV | 53.37 | 61.9 | 39.59 | 45.04 | 37.11 | met | `headroom` |
+| meandac_range (own) | ≥ 450 | uA | 541.6 | 515.9 | 529.9 | 564.6 | 579.9 | met | `meandac` |
+| meandac_lsb (own) | ≤ 1.5 | uA | 1.075 | 1.023 | 1.054 | 1.121 | 1.155 | met | `meandac` |
+| meandac_monotonic (own) | ≥ 0.01 | uA | 1.039 | 0.9903 | 1.01 | 1.084 | 1.105 | met | `meandac` |
+| slicer_trim_step (own) | ≤ 2.5 | mV | 1.817 | 1.603 | 1.613 | 2.028 | 1.982 | met | `slicer` |
+| slicer_trim_range (own) | ≥ 0 | mV | 24.57 | 0.5431 | 1.856 | 50.14 | 47.39 | met | `slicer` |
+| slicer_resolution (own) | ≤ 45 | ps | 26.99 | 36.35 | 36.14 | 20.67 | 20.9 | met | `slicer` |
+| lane_sampling_offset (own) | ≥ -0.1 and ≤ 0.1 | UI | 0.01226 | 0.009674 | -0.01559 | 0.01353 | 0.008423 | met | `lane` |
+| lane_eye_centre (own) | ≥ -10 and ≤ 10 | % | 0.548 | 0.8928 | 1.887 | 3.464 | 7.22 | met | `lane` |
+<!-- end of results -->
+
+The plan's first-cut budgets, against the schematic at tt unless named:
+
+| block | budget | first cut |
+|---|---|---|
+| TIA | at least 8 GHz at ss | 9.4 GHz at ss_cold and 8.2 GHz at ss_hot at 150 uA mean, but 7.5 GHz at ss_hot at 300 uA mean |
+| TIA | 60 to 80 mVppd at 200 uApp | 56 mVppd at tt |
+| TIA | input noise to 12 GHz, reported | 1.78 to 2.39 uArms over the corners, against the stretch figure of 1.5 |
+| offsets of TIA, CTLE and LA at the TIA input | within 25 uA sigma | not measured; a hand estimate from the pair sizes gives about 110 uA for the CTLE at code 15 and 135 uA for the LA |
+
+The TIA figures come from the `tia` bench, which no row uses, so `signoff run` does not run it; run it with
+`signoff sim signoff/kauri.toml tia --corner CORNER`. The other blocks meet their power budgets: the CTLE takes 0.41
+to 0.75 mW for three stages, the LA 0.72 mW a stage at tt, each slicer under 0.05 mW, and the whole lane 0.25 to
+0.38 pJ/bit over the corners.
+
 
 ## Commands
 
