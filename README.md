@@ -112,6 +112,12 @@ not a low error rate.
 | lane_eye_centre (own) | ≥ -10 and ≤ 10 | % | 0.548 | 0.8928 | 1.887 | 3.464 | 7.22 | met | `lane` |
 <!-- end of results -->
 
+The eye at the slicer inputs at tt, from the same run (`make lane` draws it), and the detector model's response
+(`make detector`):
+
+![Eye at the slicer inputs at tt](doc/plots/eye_tt.png)
+![Detector model response](doc/plots/detector_tt.png)
+
 The plan's first-cut budgets, against the schematic at tt unless named:
 
 | block | budget | first cut |
