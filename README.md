@@ -112,8 +112,8 @@ not a low error rate.
 | lane_eye_centre (own) | ≥ -10 and ≤ 10 | % | 0.548 | 0.8928 | 1.887 | 3.464 | 7.22 | met | `lane` |
 <!-- end of results -->
 
-The eye at the slicer inputs at tt, from the same run (`make lane` draws it), and the detector model's response
-(`make detector`):
+The eye at the slicer inputs at tt, drawn by `make lane` from `signoff sim` of the same netlist (its figures equal
+those of CI's run), and the detector model's response, drawn by `make detector`:
 
 ![Eye at the slicer inputs at tt](doc/plots/eye_tt.png)
 ![Detector model response](doc/plots/detector_tt.png)
