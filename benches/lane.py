@@ -211,6 +211,13 @@ def check_log(text, returncode):
         if match:
             line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
             raise LaneError(f"ngspice aborted: {line.strip()}")
+    # Gmin stepping, source stepping or the transient start may meet a singular matrix and still finish; a
+    # singular matrix after which none of them finished leaves no operating point.
+    finished = r"(gmin|source) stepping completed|transient op finished successfully"
+    for match in re.finditer(r"singular matrix", text):
+        if not re.search(finished, text[match.end():], re.IGNORECASE):
+            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+            raise LaneError(f"ngspice found no operating point: {line.strip()}")
     if "Transient" not in text and "transient" not in text:
         raise LaneError("ngspice log shows no transient analysis")
 

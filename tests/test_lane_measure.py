@@ -209,6 +209,16 @@ def test_check_log_accepts_a_clean_log_and_fails_on_an_exit_code():
         lane.check_log(text, 1)
 
 
+def test_check_log_fails_on_a_singular_matrix_only_without_an_operating_point():
+    for name in ("singular_recovered.log", "singular_transient_op.log"):
+        with open(os.path.join(CASES, name)) as handle:
+            lane.check_log(handle.read(), 0)
+    with open(os.path.join(CASES, "singular_unrecovered.log")) as handle:
+        text = handle.read()
+    with pytest.raises(lane.LaneError, match="no operating point"):
+        lane.check_log(text, 0)
+
+
 def test_read_waves_fails_on_garbled_and_missing_files(tmp_path):
     with pytest.raises(lane.LaneError):
         lane.read_waves(os.path.join(CASES, "garbled_waves.txt"), ["v(a)", "v(b)"], 1e-9)

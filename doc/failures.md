@@ -51,6 +51,11 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
   set before the clock path's delay was known. Fix: per-corner hand codes in `benches/lane.py` from those offsets,
   until training sets them.
 
+- **The lane's log check first stopped on every run.** ngspice prints "singular matrix" while gmin or source
+  stepping searches for the operating point, and at ff_hot every stepping fails before the transient start finds
+  it. Cause: the check read the warning as an abort. Fix: a singular matrix fails the run only when no stepping and
+  no transient start finishes after it.
+
 ## Demultiplexer
 
 - **Hold at the first tree level of path O was 13.8 ps at ss_hot against 15 ps.** Setup at the first level of path E
