@@ -62,6 +62,7 @@ Xrst2 rst_inverted rst vdd_bench 0 driver
 
 * Stand-ins for the slicer outputs: PRBS7 (x^7 + x^6 + 1) from the all-ones state, even bits to E and odd
 * bits to O. E changes delay_e after CK rises and O delay_o after CK falls, and the sweep run moves both.
+* benches/demux_sources.py writes this bench's PWL sources; a test keeps them equal.
 Ve slicer_e_source 0 pwl(
 + 0 0 {edge_e(3)} 0 {edge_e(3)+tedge} {vdd} {edge_e(4)} {vdd} {edge_e(4)+tedge} 0 {edge_e(6)} 0 {edge_e(6)+tedge} {vdd}
 + {edge_e(7)} {vdd} {edge_e(7)+tedge} 0 {edge_e(9)} 0 {edge_e(9)+tedge} {vdd} {edge_e(11)} {vdd} {edge_e(11)+tedge} 0 {edge_e(12)} 0 {edge_e(12)+tedge} {vdd}
