@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """README results table.
 
-Writes the table between the results markers of README.md from the values that `signoff run` leaves in
-build/signoff/kauri/spec/values.csv, the rows of signoff/kauri.toml and its locked limits, and signoff/pending.
+Writes the table between the results markers of README.md from what `signoff run` leaves in build/signoff/kauri:
+the figures in spec/values.csv and each row's verdict and pending reason in report.json. The rows come from
+signoff/kauri.toml and its locked limits. The table judges nothing itself.
 """
 import csv
+import json
 import os
-import re
 import sys
 import tomllib
 
@@ -25,15 +26,16 @@ def load_rows():
     return [(row, True) for row in locked] + [(row, False) for row in own]
 
 
-def load_pending():
-    """Reasons of the pending rows, by row name."""
-    reasons = {}
-    with open(os.path.join(ROOT, "signoff", "pending")) as handle:
-        for line in handle:
-            match = re.match(r"kauri:spec:(\S+)\s+(.*)", line.strip())
-            if match:
-                reasons[match.group(1)] = match.group(2)
-    return reasons
+def load_verdicts(path):
+    """Status, text and pending reason of each row, as the sign-off tool gave them."""
+    if not os.path.isfile(path):
+        sys.exit(f"results_table: missing {path}")
+    try:
+        with open(path) as handle:
+            items = json.load(handle)["checks"]["spec"]["items"]
+    except (ValueError, KeyError) as error:
+        sys.exit(f"results_table: garbled {path}: {error}")
+    return {item["name"]: item for item in items}
 
 
 def load_values(path):
@@ -61,34 +63,29 @@ def limit_text(row):
     return " and ".join(parts) or "reported"
 
 
-def met(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-
-
-def table(values):
-    pending = load_pending()
+def table(values, verdicts):
     lines = ["| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status | bench |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for row, locked in load_rows():
         name = row["name"]
         corners = row.get("corners", CORNERS)
         cells = []
-        verdicts = []
         for corner in CORNERS:
             if (name, corner) in values:
-                value = values[(name, corner)]
-                cells.append(f"{value:.4g}")
-                verdicts.append(met(row, value))
+                cells.append(f"{values[(name, corner)]:.4g}")
             else:
                 cells.append("" if corner not in corners else "–")
+        verdict = verdicts.get(name)
         if row.get("stretch"):
             status = "reported (stretch)"
-        elif name in pending:
-            status = "pending: " + pending[name]
-        elif verdicts and all(verdicts) and len(verdicts) == len(corners):
+        elif verdict is None:
+            sys.exit(f"results_table: the sign-off report has no verdict for {name}")
+        elif verdict.get("pending"):
+            status = "pending: " + verdict["pending"]
+        elif verdict["status"] == "pass":
             status = "met"
         else:
-            status = "not met"
+            status = f"{verdict['status']}: {verdict['text']}"
         label = name if locked else f"{name} (own)"
         bench = row["figure"].split(".")[0]
         lines.append(f"| {label} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
@@ -96,9 +93,9 @@ def table(values):
     return "\n".join(lines)
 
 
-def main(path):
-    print(f"results_table: reading {path}")
-    text = table(load_values(path))
+def main(run):
+    print(f"results_table: reading {run}")
+    text = table(load_values(os.path.join(run, "spec", "values.csv")), load_verdicts(os.path.join(run, "report.json")))
     readme = os.path.join(ROOT, "README.md")
     with open(readme) as handle:
         content = handle.read()
@@ -112,5 +109,4 @@ def main(path):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "kauri", "spec",
-                                                            "values.csv"))
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "kauri"))

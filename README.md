@@ -53,8 +53,8 @@ Every figure below comes from the schematic, simulated by `signoff run signoff/k
 `make test`) in CI on 2026-12-21, at the lane's hand-set codes; no figure comes from a model. A blank cell is a
 corner the row does not hold at, and a dash is a figure not measured yet. "(own)" marks the project's own rows,
 added from the design review. You can run one bench at one corner with
-`signoff sim signoff/kauri.toml BENCH --corner CORNER`. `doc/results_table.py` writes the table from the values that
-the last `signoff run` left in `build/signoff/kauri/spec/values.csv`. The lane compares 127 bits of PRBS7 after a 64-bit
+`signoff sim signoff/kauri.toml BENCH --corner CORNER`. `doc/results_table.py` writes the table from the figures and
+verdicts that the last `signoff run` left in `build/signoff/kauri`. The lane compares 127 bits of PRBS7 after a 64-bit
 preamble at each corner, with no noise, jitter or mismatch, so its error count shows that the lane carries data,
 not a low error rate.
 
