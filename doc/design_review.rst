@@ -99,10 +99,10 @@ product must handle; minor means a budget is wrong but no row fails.
      - major
      - A CPU budget per bench; benches spread over the cores.
      - The closing note of each change gives the wall time of CI and each bench's CPU minutes.
-     - Partly met. CI took 31 minutes on 8 cores against the 30-minute aim, with about 230 CPU minutes of
-       benches, so a 2-core machine needs about 1.5 to 2 hours. Minutes a run under full load: lane 21.5 to 24.9 a
-       corner (17 alone, against the plan's 6), demux 18.6, clock 9.2 to 10.7, delaystep 5.3 to 5.9, slicer 2.1 to
-       2.9, headroom 0.6 to 1.5, ctle and meandac under 0.5.
+     - Partly met. CI took 24 to 31 minutes on 8 cores against the 30-minute aim, with 180 to 230 CPU minutes of
+       benches, so a 2-core machine needs about 1.5 to 2 hours. Minutes a run in the last CI: lane 18.5 to 20.7 a
+       corner (about 17 alone, against the plan's 6), demux 16.9, clock 5.5 to 9.3, delaystep 2.7 to 3.1, slicer 1.1
+       to 1.5, headroom 0.3 to 0.8, ctle and meandac under 0.5.
    * - S1
      - A binary delay code stepping from 31 to 32 switches loads all along the chain while an edge is in flight, so
        the edge arrives up to 31 steps early.
