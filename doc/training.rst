@@ -1,18 +1,104 @@
 Training and checking
 =====================
 
-The training logic is not built yet. This page holds the rules that it must keep, so that you can build and
-test it against them. The step numbers are those of the training sequence: coarse mean DAC (1), lock acquisition
-over CTLE and delay codes (2), fine mean DAC (3), slicer trims (4), CTLE code search (5), trims at the kept code
-(6) and delay centring (7).
+The logic trains the lane by itself. You start it with the ``START`` bit of the command register, and it sets the
+offset DAC, the mean DAC, both slicer trims, the CTLE code and the delay code in turn, each from error and ones
+counts of the received PRBS, and ends with a status that names the step where it stopped. Every step has a
+time-out, the whole training ends within 100 us, and no failure leaves it hanging. The modules are ``prbs_chk``
+(checker), ``win_count`` (counting windows), ``offset_cal`` (steps 0, 1, 1b, 3, 4 and 6), ``ctle_search``
+(step 5), ``delay_search`` (the delay centring of steps 2 and 7), ``delay_ctl`` (the delay line's thermometer
+code), ``scan_seq`` (margin scan), ``rx_ctrl`` (the sequence) and ``rx_regs`` (registers), under ``rx_logic``.
+The register map is in the guide Registers.
+
+Checker and windows
+-------------------
+
+The checker takes PRBS7 or PRBS15 as the ``CHECKER`` register selects, inverted if you set its invert bit. It seeds
+itself from the last 7 or 15 bits of a received word, and it counts itself locked once the next two words match
+its prediction. It then runs free, so a slip or a lost light shows as errors instead of a silent re-seed. A seed of
+zeros is rejected, so a dead input never locks, and a bit that is not checked counts as an error. The error counters
+of slicer E (even word bits) and slicer O (odd word bits) saturate.
+
+Every measurement is a window of 16 words of settling and then 128 or 64 counted words. The edge searches of the
+mean DAC, the trims and the CTLE code, the checks and the margin scan count 128 words. The ones searches of steps
+0, 1 and 1b, the lock attempts and the probes of the delay centrings count 64, which is enough: an error-free
+window of 64 words still holds more ones than zeros of PRBS7 among each slicer's 1024 bits (at least 513), and a
+delay edge needs only a few errors. Settling starts only once the delay line has reached its code. A window
+that asks for a new seed gets one midway through its settling.
+
+From step 3 on, a window counts as open when each slicer holds at most 8 errors in a 128-word window, or 4 in a
+64-word one: the eye's contour at an error ratio of about 4e-3. A rule of zero errors reads a noisy eye as closed.
+At 200 uApp and the fast hot corner the model puts 1.6 mV rms of noise against an eye 12 mV tall at the LA's
+input, and every code of the CTLE search then opened by 2 offset codes or less, under the 4 that count as an eye.
+The contour is wider than the error-free span by about 0.6 noise sigma each side, which is the same at every code,
+so codes still compare fairly. A search can end a window once either slicer passes its limit, or once every
+slicer it still searches has passed it. The margin scan keeps the rule of zero errors.
+
+Sequence
+--------
+
+Step 1b reports as step 8 in the status register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Step
+     - What the logic does
+     - Ends with
+   * - 0
+     - Raises autozero at CTLE code 8, with both trims at 0, and sets the offset code by an 8-step binary search
+       for half ones over both slicers. Lowers autozero.
+     - offset at a rail, if every probe fell on one side
+   * - 1
+     - Sets the mean DAC by a 9-step binary search for half ones over both slicers.
+     - no signal, if even code 1 gives no more than half ones; mean DAC at a rail, if code 511 still gives more
+   * - 1b
+     - Sets both trims at once by 8-step searches, each for half ones among its own slicer's bits.
+     - trim at a rail
+   * - 2
+     - Tries CTLE codes 8, 12, 4, 15 and 0 at delay codes 0, 8 and on to 56, walking the delay up for one code and
+       down for the next, each attempt with a fresh seed. The first attempt with at most 16 errors in each slicer
+       locks. The delay is then centred between its left and right edges, found by binary search to 1 code, with
+       the rule for code 0 below, and the centre is checked.
+     - no open eye at any code, or no signal if a whole window then holds fewer than 256 or more than 3840 ones
+   * - 3
+     - Finds the upper and lower error edges of the mean DAC within 128 codes of its value, by binary search to
+       2 codes, and sets it to their midpoint.
+     - mean DAC at a rail, if an edge lies at the end of the search
+   * - 4
+     - Finds each trim's upper and lower edges from its own slicer's errors, both slicers at once, and sets each
+       trim to its midpoint.
+     - trim at a rail
+   * - 5
+     - At each of the 16 CTLE codes, first checks the start point in a window of its own, then finds the upper and
+       lower edges of the offset code by binary search to 1 code, from errors of both slicers, within 32 codes of
+       the start, which takes 5 steps each side. A code whose start point reads errors counts as closed. The walk
+       starts at the locked code, goes up to 15, then down from the code below it to 0, and each code starts at
+       its open neighbour's midpoint. The code with the widest opening is kept (the first one visited, if two tie),
+       and the offset is set to that code's own midpoint.
+     - no open eye at any code, if no code opens by 4 codes or more; offset at a rail, if the kept code's edge
+       lies at the end of its search, 31 codes from its start or at the end of the offset code
+   * - 6
+     - Sets both trims to the midpoints of their edges at the kept code, as in step 4.
+     - trim at a rail
+   * - 7
+     - Centres the delay again, as in step 2.
+     - done
+
+After steps 2 to 7 one window checks the chosen codes. On more errors than the open limit the checker is seeded again and a second window
+checks. If that fails too, the status is lock lost in that step, or no signal if the second window holds fewer
+than 256 or more than 3840 ones. When step 2 or step 7 has moved to another eye, its first check seeds the checker
+too.
 
 Delay code
 ----------
 
-The delay line takes a thermometer code of 63 lines, dly1 to dly63, from registers in the logic. The logic decodes
-its 6-bit delay code into these lines and moves the code by one step per clk500 cycle, so each step switches
-exactly one load of the line. A binary code that steps from 31 to 32 would switch loads all along the chain while
-a clock edge is in flight, and the edge could arrive up to 31 steps early.
+The delay line takes a thermometer code of 63 lines, dly1 to dly63, from registers in the logic, line k high when
+k is at most the code. The logic moves its 6-bit code by one step per clk500 cycle towards the code that training
+or the registers ask for, so each step switches exactly one load of the line and no clock edge is cut short. A binary
+code that steps from 31 to 32 would switch loads all along the chain while a clock edge is in flight, and the edge
+could arrive up to 31 steps early.
 
 Rules for the training sequence
 -------------------------------
@@ -24,24 +110,238 @@ Rules for the training sequence
    * - Rule
      - What the logic does
    * - Coarse trims before lock
-     - Between steps 1 and 2, both slicers are trimmed at once, each from the ones density of its own bits. Without
-       this, slicer offsets of opposite sign (for example +30 mV and -30 mV against a 50 mVppd eye) leave no mean
-       DAC code at which both slicers are error-free, and lock is never reached.
+     - Step 1b trims both slicers at once, each from the ones density of its own bits. Without this, slicer
+       offsets of opposite sign (for example +30 mV and -30 mV against a 50 mVppd eye) leave no mean DAC code at
+       which both slicers are error-free, and lock is never reached.
+   * - Lock at a marginal point
+     - A window of PRBS holds slightly more ones than zeros, so a search for half ones ends where the weakest ones
+       of the pattern begin to flip, at the eye's edge. Lock attempts, the delay centring of step 2 and its check
+       therefore pass with at most 1 error in 64 bits of each slicer: 16 in a 64-word window, 32 in a 128-word
+       one. From step 3 on every window must hold no more than the open limit of 8 or 4. Steps 3 and 4 start
+       from that edge, so their search towards it finds no open code and keeps the starting code, and their
+       midpoints fall inside the eye.
    * - Centre the delay early
      - The delay code is centred straight after lock, before steps 3 to 6, and centred again after the CTLE code is
        chosen. CTLE codes are then compared at the eye's centre, not at the phase that first locked, where a code
        with more group delay is sampled before its eye opens.
    * - Delay centring at code 0
-     - When the left edge search in step 7 reaches delay code 0, the search walks on into the next eye, finds its
-       edges too, and centres in the eye with the wider reachable span. Centring between code 0 and the right edge
-       would place the sampling point up to 0.2 UI from the true centre.
+     - When the left edge in step 2 or step 7 lies at delay code 0, the logic looks for the next eye up, at 4-code
+       steps from the right edge with a fresh seed at each, for at most 6 probes. It finds that eye's edges and
+       centres in the eye with the wider span within codes 0 to 63. A right edge at code 63 is treated the same
+       way, looking down. Centring between code 0 and the right edge would place the sampling point up to 0.3 UI
+       from the true centre, and in step 2 the checks of steps 3 to 6 would then run in a marginal eye.
+   * - Each CTLE code's own edges
+     - Step 5 checks each code's start point before it searches that code's edges, and takes the edges to 1
+       offset code. An edge search that assumed its start error-free would give a code whose eye misses the start
+       a width it does not have, and edges to 2 codes would make most codes tie with the locked code, which is
+       visited first.
    * - No all-zero seed
-     - The PRBS checker rejects an all-zero seed and stays unlocked, with a failing status, until a nonzero seed is
-       confirmed. A PRBS7 or PRBS15 register that holds zeros predicts zeros for ever, so a dead input (light lost
-       after the mean DAC was set) would read as error-free.
+     - The checker rejects a seed of zeros and stays unlocked, and an unlocked checker counts every bit as an
+       error. A PRBS7 or PRBS15 register that holds zeros predicts zeros for ever, so a dead input (light lost
+       after the mean DAC was set) would otherwise read as error-free.
 
-Tests that the logic's bench must hold
---------------------------------------
+Statuses
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Code
+     - Status
+   * - 0
+     - idle, never trained
+   * - 1
+     - busy
+   * - 2
+     - done
+   * - 3
+     - no signal
+   * - 4
+     - mean DAC at a rail
+   * - 5
+     - offset at a rail
+   * - 6
+     - trim at a rail
+   * - 7
+     - no open eye at any code
+   * - 8
+     - lock lost in the step that the step field names
+   * - 9
+     - time-out of the step that the step field names
+   * - 10
+     - time-out of the whole training at 100 us
+
+A write to any register while training or the scan runs is refused with ``PSLVERR`` and sets the write-refused
+flag of the status register. It does not change the training's status.
+
+Time
+----
+
+A window of 128 words with its hand-over to the next takes 146 cycles of clk500 (292 ns), and one of 64 words 82
+cycles. The table counts every window whole, as if no window stopped at an error, every search took its longest
+path, the lock came at the last attempt, both delay centrings looked for a second eye, and every check needed its
+second window. It bounds the delay walks, one cycle a line, and counts the control cycles between windows of each
+step, from the last window of the step before it. This worst case is 86.84 us. The tests in ``tests/logic`` check
+the table's sums, and check each step of a training against its rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 11 11 11 11 12 12
+
+   * - Step
+     - Windows of 128 words
+     - Windows of 64 words
+     - Walk cycles
+     - Control cycles
+     - Cycles
+     - Time (us)
+   * - 0, offset zero
+     - 0
+     - 8
+     - 0
+     - 1
+     - 657
+     - 1.31
+   * - 1, coarse mean DAC
+     - 0
+     - 9
+     - 0
+     - 4
+     - 742
+     - 1.48
+   * - 1b, coarse trims
+     - 0
+     - 8
+     - 0
+     - 4
+     - 660
+     - 1.32
+   * - 2, lock attempts
+     - 0
+     - 40
+     - 343
+     - 3
+     - 3626
+     - 7.25
+   * - 2, delay centring and check
+     - 2
+     - 26
+     - 318
+     - 14
+     - 2756
+     - 5.51
+   * - 3, fine mean DAC and check
+     - 14
+     - 0
+     - 0
+     - 6
+     - 2050
+     - 4.10
+   * - 4, trims and check
+     - 14
+     - 0
+     - 0
+     - 6
+     - 2050
+     - 4.10
+   * - 5, CTLE search and check
+     - 178
+     - 0
+     - 0
+     - 85
+     - 26073
+     - 52.15
+   * - 6, trims at the kept code and check
+     - 14
+     - 0
+     - 0
+     - 6
+     - 2050
+     - 4.10
+   * - 7, delay centring and check
+     - 2
+     - 26
+     - 318
+     - 16
+     - 2758
+     - 5.52
+   * - total
+     - 224
+     - 117
+     - 979
+     - 145
+     - 43422
+     - 86.84
+
+The lock attempts walk the delay line from wherever it stood to code 0 (63 lines at most) and then 56 lines for each
+CTLE code. A centring probes each edge of the first eye at most 6 times, hunts 6 times, and takes 2 probes for the
+near edge and 6 for the far edge of the second eye; its walks come to at most 318 lines. The CTLE search takes 11
+windows at each of 16 codes: the start point and 5 probes for each edge.
+
+Each step times out a quarter above its own worst case, and the whole training at 50000 cycles (100 us). The
+status then names the step that was running, and every search is stopped. A time-out in a delay centring leaves the
+delay code where the centring had it, so the delay line stands still once training has ended. You can shorten one
+step's time-out with the ``TIMEOUT`` register (see the guide Registers), for example to see a time-out on a live
+lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - Worst case (cycles)
+     - Time-out (cycles)
+   * - 0
+     - 657
+     - 821
+   * - 1
+     - 742
+     - 927
+   * - 1b
+     - 660
+     - 825
+   * - 2
+     - 6382
+     - 7977
+   * - 3
+     - 2050
+     - 2562
+   * - 4
+     - 2050
+     - 2562
+   * - 5
+     - 26073
+     - 32591
+   * - 6
+     - 2050
+     - 2562
+   * - 7
+     - 2758
+     - 3447
+
+Margin scan
+-----------
+
+The ``SCAN`` bit of the command register starts the margin scan, which you run after training. At each delay code
+from 0 to 63 it seeds the checker afresh at the trained trims and counts each slicer's errors in one window (the
+bathtub at zero offset), then finds each slicer's upper and lower trim edges by binary search to 2 codes, as in
+step 4. A slicer with errors at the trained trim reads both edges at the trained trim. The edges over delay code
+give the eye's contour. The scan then walks back to the trained delay code and seeds the checker there. It takes
+at most 833 windows and about 244 us, and it times out at 151840 cycles. You read the results by writing a delay
+code to ``SCAN_INDEX`` and reading ``SCAN_EDGES`` and ``SCAN_ERRORS``.
+
+Tests
+-----
+
+``tests/logic`` holds the logic's own tests, run by pytest on Icarus through cocotb, and a lint of every file with
+Yosys (``read_slang``) and Verilator (``--lint-only -Wall``). Each module is tested against answers known in the
+test: the checker against Python PRBS7 and PRBS15 sequences, the searches against small plants (for example slicers
+with offsets of +20 and -20 codes), the sequence against stand-ins that fail or stall each step in turn, and the
+whole logic against a lane reduced to a diamond eye of known centre. A reset test fails on any unknown output of
+``rx_logic`` after reset and reports their count.
+
+The logic's bench against the lane's model must also hold these cases.
 
 .. list-table::
    :header-rows: 1

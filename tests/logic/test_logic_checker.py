@@ -1,0 +1,6 @@
+"""PRBS checker: sequences, per-slicer counts, saturation, seeds and inversion."""
+from logic_build import check
+
+
+def test_prbs_chk():
+    check("prbs_chk", "cocotb_prbs_chk", ["rx_pkg", "prbs_chk"], least_tests=12, parameters={"CountWidth": 10})
