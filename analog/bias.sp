@@ -1,7 +1,7 @@
 * Bias
 * vb1 is the gate bias of the TIA's PMOS input, from a replica at its current density. vb2 is the TIA's NMOS
 * cascode gate, from a self-cascode whose lower device works in triode.
-.subckt bias iref vb1 vb2 ibctle1 ibctle2 ibctle3 ibla1 ibla2 ibdac vdd vss
+.subckt bias iref vb1 vb2 ibctle1 ibctle2 ibctle3 ibla1 ibla2 ibdac iboffset vdd vss
 
 * reference, cascoded
 Nrefcascode iref iref reference vss nmos_lvt nfin=40 asej=3.56e-14 adej=3.56e-14 psej=2.226e-06 pdej=2.226e-06 $ diode, cascode gate
@@ -24,6 +24,7 @@ Nctle3 ibctle3 pmirror vdd vdd pmos_lvt nfin=10 asej=8.9e-15 adej=8.9e-15 psej=6
 Nla1 ibla1 pmirror vdd vdd pmos_lvt nfin=10 asej=8.9e-15 adej=8.9e-15 psej=6.06e-07 pdej=6.06e-07 $ 20 uA
 Nla2 ibla2 pmirror vdd vdd pmos_lvt nfin=10 asej=8.9e-15 adej=8.9e-15 psej=6.06e-07 pdej=6.06e-07 $ 20 uA
 Ndac ibdac pmirror vdd vdd pmos_lvt nfin=10 asej=8.9e-15 adej=8.9e-15 psej=6.06e-07 pdej=6.06e-07 $ 20 uA
+Noffset iboffset pmirror vdd vdd pmos_lvt nfin=10 asej=8.9e-15 adej=8.9e-15 psej=6.06e-07 pdej=6.06e-07 $ 20 uA
 
 * cascode gate
 Nsourcevb2 vb2 pmirror vdd vdd pmos_lvt nfin=12 asej=1.068e-14 adej=1.068e-14 psej=7.14e-07 pdej=7.14e-07 $ 24 uA, centres the TIA cascode source

@@ -1,5 +1,8 @@
 * Limiting amplifier
-.subckt la inp inn outp outn vdd vss ibias1 ibias2
+.subckt la inp inn outp outn offset7 offset6 offset5 offset4 offset3 offset2 offset1 offset0 vdd vss ibias1 ibias2 iboffset
+
+* cancel the offset at the input
+Xoffset inp inn offset7 offset6 offset5 offset4 offset3 offset2 offset1 offset0 iboffset vdd vss offsetdac
 
 * stages
 Xstage1 inp inn midp midn vdd vss ibias1 la_stage

@@ -4,11 +4,12 @@
 * The supplies come first because ngspice 45 reads a port past the hundredth as a parameter when one of that name
 * exists, and every corner header defines vdd.
 .subckt rx_lane vdd vss pad clkinp clkinn iref rst c3 c2 c1 c0 code8 code7 code6 code5 code4 code3 code2 code1 code0 trime7 trime6 trime5 trime4 trime3 trime2 trime1 trime0 trimo7 trimo6 trimo5 trimo4 trimo3 trimo2 trimo1 trimo0
++ offset7 offset6 offset5 offset4 offset3 offset2 offset1 offset0 autozero
 + dly1 dly2 dly3 dly4 dly5 dly6 dly7 dly8 dly9 dly10 dly11 dly12 dly13 dly14 dly15 dly16 dly17 dly18 dly19 dly20 dly21 dly22 dly23 dly24 dly25 dly26 dly27 dly28 dly29 dly30 dly31 dly32 dly33 dly34 dly35 dly36 dly37 dly38 dly39 dly40 dly41 dly42 dly43 dly44 dly45 dly46 dly47 dly48 dly49 dly50 dly51 dly52 dly53 dly54 dly55 dly56 dly57 dly58 dly59 dly60 dly61 dly62 dly63
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk1g clk500
 
 * bias
-Xbias iref vb1 vb2 ibctle1 ibctle2 ibctle3 ibla1 ibla2 ibdac vdd vss bias
+Xbias iref vb1 vb2 ibctle1 ibctle2 ibctle3 ibla1 ibla2 ibdac iboffset vdd vss bias
 
 * front end
 Xtiaa pad tiaa vb1 vb2 vdd vss tia_half
@@ -16,8 +17,8 @@ Xtiab replica tiab vb1 vb2 vdd vss tia_half creplica=630f
 Xmeandac replica code8 code7 code6 code5 code4 code3 code2 code1 code0 ibdac vdd vss meandac
 
 * equaliser and limiter
-Xctle tiaa tiab ctlep ctlen c3 c2 c1 c0 vdd vss ibctle1 ibctle2 ibctle3 ctle
-Xla ctlep ctlen slicep slicen vdd vss ibla1 ibla2 la
+Xctle tiaa tiab ctlep ctlen c3 c2 c1 c0 autozero vdd vss ibctle1 ibctle2 ibctle3 ctle
+Xla ctlep ctlen slicep slicen offset7 offset6 offset5 offset4 offset3 offset2 offset1 offset0 vdd vss ibla1 ibla2 iboffset la
 
 * clock path
 Xclkbuf clkinp clkinn ckbufp ckbufn vdd vss clkbuf
@@ -69,4 +70,5 @@ Cw_ibctle3 ibctle3 0 {cw}
 Cw_ibla1 ibla1 0 {cw}
 Cw_ibla2 ibla2 0 {cw}
 Cw_ibdac ibdac 0 {cw}
+Cw_iboffset iboffset 0 {cw}
 .ends rx_lane

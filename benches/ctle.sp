@@ -4,6 +4,8 @@ CTLE bench
 .include analog/tia_half.sp
 .include analog/meandac.sp
 .include analog/bias.sp
+.include analog/autozero.sp
+.include analog/offsetdac.sp
 .include benches/detector.sp
 
 .param cw={0.15f*cfac}
@@ -23,7 +25,7 @@ Vdac vdddac 0 {vdd}
 
 * bias the stages, LA outputs into diodes
 Iref vddbias iref 20u
-Xbias iref vb1 vb2 bias1 bias2 bias3 ibla1 ibla2 ibdac vddbias 0 bias
+Xbias iref vb1 vb2 bias1 bias2 bias3 ibla1 ibla2 ibdac iboffset vddbias 0 bias
 Vbias1 bias1 ibias1 0
 Vbias2 bias2 ibias2 0
 Vbias3 bias3 ibias3 0
@@ -55,11 +57,14 @@ Vc1 c1 0 {vdd*bit1}
 Vc0 c0 0 {vdd*bit0}
 
 * equalise
-Xctle inp inn outp outn c3 c2 c1 c0 vddctle 0 ibias1 ibias2 ibias3 ctle
+Vautozero autozero 0 0
+Xctle inp inn outp outn c3 c2 c1 c0 autozero vddctle 0 ibias1 ibias2 ibias3 ctle
 
-* load with the LA input
+* load with the LA input, its pair and the offset DAC at code 0
 Cloadp outp 0 3f
 Cloadn outn 0 3f
+Voffsetsupply vddoffset 0 {vdd}
+Xoffset outp outn 0 0 0 0 0 0 0 0 iboffset vddoffset 0 offsetdac
 
 * add the wire load
 Cw_pad pad 0 {cw}

@@ -19,11 +19,12 @@ Vctle vddctle 0 {vdd}
 
 * bias with its reference and stage loads
 Iref vddbias iref 20u
-Xbias iref vb1 vb2 ibctle1 ibctle2 ibctle3 ibla1 ibla2 ibdac vddbias 0 bias
+Xbias iref vb1 vb2 ibctle1 ibctle2 ibctle3 ibla1 ibla2 ibdac iboffset vddbias 0 bias
 Nloadctle2 ibctle2 ibctle2 0 0 nmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07
 Nloadctle3 ibctle3 ibctle3 0 0 nmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07
 Nloadla1 ibla1 ibla1 0 0 nmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07
 Nloadla2 ibla2 ibla2 0 0 nmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07
+Nloadoffset iboffset iboffset 0 0 nmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-07 pdej=1.74e-07
 
 * half A with the detector
 Iphoto 0 photo dc 0

@@ -4,13 +4,16 @@ Limiting amplifier bench
 .include analog/ctle_stage.sp
 .include analog/bias.sp
 .include analog/slicer.sp
+.include analog/offsetdac.sp
 
 .param cw={0.15f*cfac}
 
-* CTLE3 at code 0 drives the LA, and the LA drives both slicers, clocked at 8 GHz. Gain and bandwidth are taken
-* from the LA's input pins to the slicer inputs. The transient sends 8 bits of 1010 and then the first 56 bits of
-* PRBS7 at 16 Gb/s. The swing is taken from the settled ends of the first run of seven ones and the run of six
-* zeros after it. Power counts the LA supply and the two bias currents that the LA sinks.
+* CTLE3 at code 0 drives the LA, whose offset DAC sits at code 0, and the LA drives both slicers, clocked at 8 GHz.
+* Gain and bandwidth are taken from the LA's input pins to the slicer inputs. The transient sends 8 bits of 1010
+* and then the first 56 bits of PRBS7 at 16 Gb/s. The swing is taken from the settled ends of the first run of
+* seven ones and the run of six zeros after it. Power counts the LA supply and the three bias currents that the LA
+* sinks, its offset DAC's too. The power of one stage is taken from a copy of the first stage on a supply of its own,
+* whose inputs follow the LA's and whose bias follows the first stage's.
 .param amp=0.028 $ about 30 mVppd at the LA input
 
 * supplies
@@ -21,9 +24,10 @@ Vslicersupply vddslicer 0 {vdd}
 
 * bias with its reference
 Iref vddbias iref 20u
-Xbias iref vb1 vb2 ibctle1 ibctle2 ibctle3 ibla1 ibla2 ibdac vddbias 0 bias
+Xbias iref vb1 vb2 ibctle1 ibctle2 ibctle3 ibla1 ibla2 ibdac iboffset vddbias 0 bias
 Vsenseibias1 ibla1 ibias1 0
 Vsenseibias2 ibla2 ibias2 0
+Vsenseiboffset iboffset ibiasoffset 0
 
 * pattern at the CTLE3 input, through CTLE2's output resistance
 Vpattern pattern 0 dc 0 ac 1 pwl(0p {amp/2} 52.5p {amp/2} 72.5p {-amp/2} 115p {-amp/2} 135p {amp/2}
@@ -52,7 +56,14 @@ Xctle3 ctleinp ctleinn ctlep ctlen c3 c2 c1 c0 vddctle 0 ibctle3 ctle_stage rdeg
 * limiting amplifier, input current sensed for its capacitance
 Vsenseinp ctlep inp 0
 Vsenseinn ctlen inn 0
-Xla inp inn slicep slicen vddla 0 ibias1 ibias2 la
+Xla inp inn slicep slicen 0 0 0 0 0 0 0 0 vddla 0 ibias1 ibias2 ibiasoffset la
+
+* copy the first stage for its power
+Vstagesupply vddstage 0 {vdd}
+Estageinp stageinp 0 inp 0 1
+Estageinn stageinn 0 inn 0 1
+Fstagebias vddstage stagebias vsenseibias1 1
+Xstage stageinp stageinn stageoutp stageoutn vddstage 0 stagebias la_stage
 
 * slicers with trim at zero, E on CK and O on CKB
 Vck ckdrive 0 pulse(0 {vdd} 0 15p 15p 47.5p 125p)
@@ -71,9 +82,15 @@ Cw_slicep slicep 0 {cw}
 Cw_slicen slicen 0 {cw}
 Cw_ibias1 ibias1 0 {cw}
 Cw_ibias2 ibias2 0 {cw}
+Cw_ibiasoffset ibiasoffset 0 {cw}
 Cw_ibctle3 ibctle3 0 {cw}
 Cw_ck ck 0 {cw}
 Cw_ckb ckb 0 {cw}
+Cw_stageinp stageinp 0 {cw}
+Cw_stageinn stageinn 0 {cw}
+Cw_stageoutp stageoutp 0 {cw}
+Cw_stageoutn stageoutn 0 {cw}
+Cw_stagebias stagebias 0 {cw}
 
 .control
 echo "la bench: small-signal response"
@@ -117,17 +134,19 @@ tran 0.5p 4n
 let outdiff = v(slicep)-v(slicen)
 let indiff = v(inp)-v(inn)
 let outcommon = (v(slicep)+v(slicen))/2
-let supplypower = v(vddla)*(-i(vla) + i(vsenseibias1) + i(vsenseibias2))
+let supplypower = v(vddla)*(-i(vla) + i(vsenseibias1) + i(vsenseibias2) + i(vsenseiboffset))
+let stagepower = -v(vddstage)*i(vstagesupply)
 meas tran out_one avg outdiff from=730p to=915p
 meas tran out_zero avg outdiff from=1100p to=1290p
 meas tran in_one avg indiff from=690p to=875p
 meas tran in_zero avg indiff from=1065p to=1250p
 meas tran out_common avg outcommon from=500p to=4n
 meas tran supply_power avg supplypower from=500p to=4n
+meas tran stage_supply_power avg stagepower from=500p to=4n
 
 * fail on any measure that did not complete
 let missing = 0
-foreach name out_one out_zero in_one in_zero out_common supply_power
+foreach name out_one out_zero in_one in_zero out_common supply_power stage_supply_power
   let found = 0
   if length($name) > 0
     let found = 1
@@ -144,10 +163,12 @@ end
 let swing = 1e3*(out_one - out_zero)
 let input_swing = 1e3*(in_one - in_zero)
 let power = 1e3*supply_power
+let stage_power = 1e3*stage_supply_power
 echo "swing_mvppd = $&swing"
 echo "input_mvppd = $&input_swing"
 echo "out_cm_v = $&out_common"
 echo "power_mw = $&power"
+echo "stage_power_mw = $&stage_power"
 echo "la bench: done"
 .endc
 .end
