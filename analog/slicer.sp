@@ -94,10 +94,10 @@ Rstepp3 ladderp3 ladderp4 {1Meg*rfac} $ binary step
 Rstepp4 ladderp4 ladderp5 {1Meg*rfac} $ binary step
 Rstepp5 ladderp5 ladderp6 {1Meg*rfac} $ binary step
 Rstepp6 ladderp6 dacp {1Meg*rfac} $ binary step
-Rcommonp1 dacp inp {1.25Meg*rfac} $ half the input common mode
-Rcommonp2 dacp inn {1.25Meg*rfac} $ half the input common mode
-Rupp dacp vdd {1.93Meg*rfac} $ centres on 0.45 V input
-Rdownp dacp vss {15Meg*rfac} $ gain 0.314 from ladder
+Rcommonp1 dacp inp {1.36Meg*rfac} $ half the input common mode
+Rcommonp2 dacp inn {1.36Meg*rfac} $ half the input common mode
+Rupp dacp vdd {2.24Meg*rfac} $ centres on 0.45 V input
+Rdownp dacp vss {40Meg*rfac} $ gain 0.340 from ladder, range at 0.665 V
 Choldp dacp 0 {20f*cfac} $ absorbs kickback
 Cw_ladderp0 ladderp0 0 {cw}
 Cw_ladderp1 ladderp1 0 {cw}
@@ -126,10 +126,10 @@ Rstepn3 laddern3 laddern4 {1Meg*rfac} $ binary step
 Rstepn4 laddern4 laddern5 {1Meg*rfac} $ binary step
 Rstepn5 laddern5 laddern6 {1Meg*rfac} $ binary step
 Rstepn6 laddern6 dacn {1Meg*rfac} $ binary step
-Rcommonn1 dacn inp {1.25Meg*rfac} $ half the input common mode
-Rcommonn2 dacn inn {1.25Meg*rfac} $ half the input common mode
-Rupn dacn vdd {1.93Meg*rfac} $ centres on 0.45 V input
-Rdownn dacn vss {15Meg*rfac} $ gain 0.314 from ladder
+Rcommonn1 dacn inp {1.36Meg*rfac} $ half the input common mode
+Rcommonn2 dacn inn {1.36Meg*rfac} $ half the input common mode
+Rupn dacn vdd {2.24Meg*rfac} $ centres on 0.45 V input
+Rdownn dacn vss {40Meg*rfac} $ gain 0.340 from ladder, range at 0.665 V
 Choldn dacn 0 {20f*cfac} $ absorbs kickback
 Cw_laddern0 laddern0 0 {cw}
 Cw_laddern1 laddern1 0 {cw}
