@@ -10,11 +10,12 @@ Deserialiser timing bench
 .include ../analog/demux8.sp
 
 .param cw={0.15f*cfac}
+.option klu
 
 * timing
 .param tbit=125p tedge=12p tck0=300p trst={tck0+3*tbit+20p}
 .param delay_e=30p delay_o=30p
-.param sweep=0
+.param sweep=0 step=2p stop_time=12n
 
 * Sweep profile: after ramp_start bits every data source moves later in steps of 5 ps, then 2 ps up to
 * its peak, back in steps of 5 ps to 35 ps before nominal, then in steps of 2 ps to 91 ps before nominal.
@@ -27,11 +28,6 @@ Deserialiser timing bench
 .func edge_e(k) {tck0+k*tbit+delay_e+sweep*ramp(k)}
 .func edge_o(k) {tck0+tbit/2+k*tbit+delay_o+sweep*ramp(k)}
 .func edge_f(k) {tck0+k*tbit+tbit/2+sweep*ramp(k)}
-
-* figures the control section needs
-.csparam bit_time={tbit} release_time={trst} first_edge={tck0}
-.csparam ramp_first={ramp_start} ramp_top={ramp_b}
-.csparam ramp_back={ramp_b+ramp_peak/step_fast} ramp_last={ramp_d}
 
 * bench inverters
 .subckt driver in out vdd vss
@@ -269,825 +265,16 @@ Cw_fast_q fast_q 0 {cw}
 Cw_fast_qb fast_qb 0 {cw}
 Cw_fast_load fast_load 0 {cw}
 
+* One run: the supplies ramp from zero, so the start needs no operating point
+.save v(vdd_dut) v(ck) v(clk4) v(clk2) v(clk1g) v(clk500) v(slicer_e) v(slicer_o) v(retimed) i(vdut)
++ v(xtree_e.split0) v(xtree_e.split1) v(xtree_o.split0) v(xtree_o.split1)
++ v(xtree_e.split00) v(xtree_e.split01) v(xtree_e.split10) v(xtree_e.split11)
++ v(xtree_o.split00) v(xtree_o.split01) v(xtree_o.split10) v(xtree_o.split11)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
++ v(slow_q) v(fast_q) v(fixture_clk) v(fixture_d) v(fixture_q0) v(fixture_q1)
+.tran {step} {stop_time} 0 {step} uic
 .control
-set noaskquit
-
-* PRBS7 as the sources carry it, to check both the inputs and the outputs
-let register = vector(7)*0 + 1
-let prbs = vector(127)
-let n = 0
-while n lt 127
-  let feedback = register[6] + register[5] - 2*register[6]*register[5]
-  let register[6] = register[5]
-  let register[5] = register[4]
-  let register[4] = register[3]
-  let register[3] = register[2]
-  let register[2] = register[1]
-  let register[1] = register[0]
-  let register[0] = feedback
-  let prbs[n] = feedback
-  let n = n + 1
-end
-let bits_per_path = 96
-let pattern_e = vector(96)
-let pattern_o = vector(96)
-let pattern_f = vector(96)
-let k = 0
-while k lt bits_per_path
-  let index = 2*k - 127*floor(2*k/127)
-  let pattern_e[k] = prbs[index]
-  let index = 2*k + 1 - 127*floor((2*k + 1)/127)
-  let pattern_o[k] = prbs[index]
-  let index = k - 127*floor(k/127)
-  let pattern_f[k] = prbs[index]
-  let k = k + 1
-end
-
-* results kept across the two runs
-let kept = vector(24)
-
-* nominal run
-echo "demux: nominal run, each slicer output 30 ps after its clock edge"
-save v(vdd_dut) v(ck) v(clk4) v(clk2) v(clk1g) v(clk500) v(slicer_e) v(slicer_o) v(retimed) i(vdut)
-save v(xtree_e.split0) v(xtree_e.split1) v(xtree_o.split0) v(xtree_o.split1)
-save v(xtree_e.split00) v(xtree_e.split01) v(xtree_e.split10) v(xtree_e.split11)
-save v(xtree_o.split00) v(xtree_o.split01) v(xtree_o.split10) v(xtree_o.split11)
-save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
-save v(slow_q) v(fast_q)
-tran 1p 12n uic
-linearize
-let dt = time[1] - time[0]
-let last = length(time) - 1
-let supply = v(vdd_dut)[last]
-let vh = supply/2
-let low = 0.1*supply
-let high = 0.9*supply
-meas tran ck_edge trig v(ck) val=$&low td=2n rise=1 targ v(ck) val=$&high td=2n rise=1
-echo "demux: nominal run done, reading edges"
-
-* find the crossings of each net
-foreach name ck clk4 clk2 clk1g clk500 slicer_e slicer_o slow_q fast_q
-  let signal = v($name)
-  let above = signal gt vh
-  let crossing = vector(400)
-  let direction = vector(400)
-  let count = 0
-  let k = 1
-  while k le last
-    if above[k] ne above[k-1]
-      let crossing[count] = time[k-1] + (vh - signal[k-1])/(signal[k] - signal[k-1])*dt
-      let direction[count] = above[k]
-      let count = count + 1
-    end
-    let k = k + 1
-  end
-  let edges_$name = crossing
-  let rising_$name = direction
-  let count_$name = count
-end
-
-
-* number the CK edges from the first pulse of the bench source
-let ck_rise = vector(100)
-let ck_fall = vector(100)
-let rises = 0
-let falls = 0
-let n = 0
-while n lt count_ck
-  if edges_ck[n] gt first_edge - 10e-12
-    if (rising_ck[n] eq 1) and (rises lt 100)
-      let ck_rise[rises] = edges_ck[n]
-      let rises = rises + 1
-    end
-    if (rising_ck[n] eq 0) and (rises gt 0) and (falls lt 100)
-      let ck_fall[falls] = edges_ck[n]
-      let falls = falls + 1
-    end
-  end
-  let n = n + 1
-end
-
-* delay of each transition of slicer_e after its clock edge
-let delay_e = vector(96)*0 + 1
-let sum_e = 0
-let pointer = 0
-let faults = 0
-let k = 1
-while k lt bits_per_path
-  if (pattern_e[k] ne pattern_e[k-1]) and (pointer lt count_slicer_e) and (k lt rises)
-    if rising_slicer_e[pointer] ne pattern_e[k]
-      let faults = faults + 1
-    end
-    let delay_e[k] = edges_slicer_e[pointer] - ck_rise[k]
-    let sum_e = sum_e + delay_e[k]
-    let pointer = pointer + 1
-  end
-  let k = k + 1
-end
-if (faults gt 0) or (pointer lt 20)
-  echo "Error: slicer_e does not carry the pattern"
-  quit
-end
-let mean_delay_e = sum_e/pointer
-
-* delay of each transition of slicer_o after its clock edge
-let delay_o = vector(96)*0 + 1
-let sum_o = 0
-let pointer = 0
-let faults = 0
-let k = 1
-while k lt bits_per_path
-  if (pattern_o[k] ne pattern_o[k-1]) and (pointer lt count_slicer_o) and (k lt falls)
-    if rising_slicer_o[pointer] ne pattern_o[k]
-      let faults = faults + 1
-    end
-    let delay_o[k] = edges_slicer_o[pointer] - ck_fall[k]
-    let sum_o = sum_o + delay_o[k]
-    let pointer = pointer + 1
-  end
-  let k = k + 1
-end
-if (faults gt 0) or (pointer lt 20)
-  echo "Error: slicer_o does not carry the pattern"
-  quit
-end
-let mean_delay_o = sum_o/pointer
-
-* decisions and delays of the real slicers, from CK rising and CK falling
-let slicer_errors = 0
-let slowest = 0
-let fastest = 1
-let k = 4
-while k lt falls - 1
-  let index = floor((ck_rise[k] + 100e-12)/dt + 0.5)
-  if (v(slow_q)[index] gt vh) ne pattern_e[k]
-    let slicer_errors = slicer_errors + 1
-  end
-  if pattern_e[k] ne pattern_e[k-1]
-    let n = 0
-    while n lt count_slow_q
-      if (edges_slow_q[n] gt ck_rise[k]) and (edges_slow_q[n] lt ck_rise[k] + 100e-12)
-        if edges_slow_q[n] - ck_rise[k] gt slowest
-          let slowest = edges_slow_q[n] - ck_rise[k]
-        end
-      end
-      let n = n + 1
-    end
-  end
-  let k = k + 1
-end
-let k = 4
-while k lt falls - 1
-  let index = floor((ck_fall[k] + 100e-12)/dt + 0.5)
-  if (v(fast_q)[index] gt vh) ne pattern_o[k]
-    let slicer_errors = slicer_errors + 1
-  end
-  if pattern_o[k] ne pattern_o[k-1]
-    let n = 0
-    while n lt count_fast_q
-      if (edges_fast_q[n] gt ck_fall[k]) and (edges_fast_q[n] lt ck_fall[k] + 100e-12)
-        if edges_fast_q[n] - ck_fall[k] lt fastest
-          let fastest = edges_fast_q[n] - ck_fall[k]
-        end
-      end
-      let n = n + 1
-    end
-  end
-  let k = k + 1
-end
-if (slicer_errors gt 0) or (slowest eq 0) or (fastest eq 1)
-  echo "Error: the slicers made $&slicer_errors wrong decisions or showed no delay"
-end
-
-* check the divider periods after reset
-let divider_errors = 0
-foreach ratio 4 2 1 0.5
-  if $ratio eq 4
-    let edges_now = edges_clk4
-    let rising_now = rising_clk4
-    let count_now = count_clk4
-  end
-  if $ratio eq 2
-    let edges_now = edges_clk2
-    let rising_now = rising_clk2
-    let count_now = count_clk2
-  end
-  if $ratio eq 1
-    let edges_now = edges_clk1g
-    let rising_now = rising_clk1g
-    let count_now = count_clk1g
-  end
-  if $ratio eq 0.5
-    let edges_now = edges_clk500
-    let rising_now = rising_clk500
-    let count_now = count_clk500
-  end
-  let period = 1e-9/$ratio
-  let previous = 0
-  let periods = 0
-  let n = 0
-  while n lt count_now
-    if (rising_now[n] eq 1) and (edges_now[n] gt release_time + 1e-9)
-      if previous gt 0
-        let periods = periods + 1
-        if abs(edges_now[n] - previous - period) gt 3e-12
-          let divider_errors = divider_errors + 1
-        end
-      end
-      let previous = edges_now[n]
-    end
-    let n = n + 1
-  end
-  if periods lt 2
-    echo "Error: fewer than two periods of the $ratio GHz divider output"
-  end
-end
-
-* capture d16 on clk1g falling, skipping two edges while the trees fill
-let capture = vector(20)
-let captures = 0
-let seen = 0
-let n = 0
-while n lt count_clk1g
-  if (rising_clk1g[n] eq 0) and (edges_clk1g[n] gt release_time)
-    let seen = seen + 1
-    if (seen gt 2) and (captures lt 20)
-      let capture[captures] = edges_clk1g[n]
-      let captures = captures + 1
-    end
-  end
-  let n = n + 1
-end
-let words = 8
-if captures lt words + 1
-  echo "Error: only $&captures d16 capture edges after reset"
-  quit
-end
-let received = vector(16*words)
-let w = 0
-while w lt words
-  let index = floor(capture[w+1]/dt + 0.5)
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let received[16*w + $bit] = v(d$bit)[index] gt vh
-  end
-  let w = w + 1
-end
-
-* align the words with the bits sent, E bits at even positions
-let sent = vector(192)
-let k = 0
-while k lt bits_per_path
-  let sent[2*k] = pattern_e[k]
-  let sent[2*k + 1] = pattern_o[k]
-  let k = k + 1
-end
-let best = 1000
-let offset = -1
-let m = 0
-while m le 192 - 16*words
-  let wrong = 16*words*mean(abs(received - sent[m,m + 16*words - 1]))
-  if wrong lt best - 0.5
-    let best = wrong
-    let offset = m
-  end
-  let m = m + 2
-end
-if offset lt 0
-  echo "Error: no alignment of the words with the bits sent"
-  quit
-end
-let errors = floor(best + 0.5)
-let bits = 16*words
-echo "demux: $&bits bits compared, words start at sent bit $&offset"
-
-* latency of each word's newest bit, and the wait from d16 valid to its capture edge
-let latency = 0
-let capture_wait = 1
-let w = 0
-while w lt words
-  let newest = (16*w + offset + 14)/2
-  let slicer_time = ck_fall[newest] + mean_delay_o
-  let valid = capture[w]
-  let start = floor(capture[w+1]/dt + 0.5)
-  let stop = floor(capture[w]/dt + 0.5)
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let signal = v(d$bit)
-    let level = signal[start] gt vh
-    let k = start
-    while k gt stop
-      if (signal[k-1] gt vh) ne level
-        let crossing_time = time[k-1] + (vh - signal[k-1])/(signal[k] - signal[k-1])*dt
-        if crossing_time gt valid
-          let valid = crossing_time
-        end
-        break
-      end
-      let k = k - 1
-    end
-  end
-  if valid - slicer_time gt latency
-    let latency = valid - slicer_time
-  end
-  if capture[w+1] - valid lt capture_wait
-    let capture_wait = capture[w+1] - valid
-  end
-  let w = w + 1
-end
-
-* slack of every data edge inside the trees to the sampling edges around it
-let window_start = release_time + 2.5e-9
-let slack = vector(6)*0 + 1
-
-* sampling edges of clk4
-let clock_edges = edges_clk4
-let clock_count = count_clk4
-foreach name retimed
-  let signal = v($name)
-  let above = signal gt vh
-  let j = 0
-  let k = floor(window_start/dt)
-  while k le last
-    if above[k] ne above[k-1]
-      let edge_time = time[k-1] + (vh - signal[k-1])/(signal[k] - signal[k-1])*dt
-      while (j lt clock_count - 2) and (clock_edges[j+1] lt edge_time)
-        let j = j + 1
-      end
-      if (clock_edges[j] lt edge_time) and (clock_edges[j+1] gt edge_time)
-        if clock_edges[j+1] - edge_time lt slack[0]
-          let slack[0] = clock_edges[j+1] - edge_time
-        end
-        if edge_time - clock_edges[j] lt slack[1]
-          let slack[1] = edge_time - clock_edges[j]
-        end
-      end
-    end
-    let k = k + 1
-  end
-end
-
-* sampling edges of clk2
-let clock_edges = edges_clk2
-let clock_count = count_clk2
-foreach name xtree_e.split0 xtree_e.split1 xtree_o.split0 xtree_o.split1
-  let signal = v($name)
-  let above = signal gt vh
-  let j = 0
-  let k = floor(window_start/dt)
-  while k le last
-    if above[k] ne above[k-1]
-      let edge_time = time[k-1] + (vh - signal[k-1])/(signal[k] - signal[k-1])*dt
-      while (j lt clock_count - 2) and (clock_edges[j+1] lt edge_time)
-        let j = j + 1
-      end
-      if (clock_edges[j] lt edge_time) and (clock_edges[j+1] gt edge_time)
-        if clock_edges[j+1] - edge_time lt slack[2]
-          let slack[2] = clock_edges[j+1] - edge_time
-        end
-        if edge_time - clock_edges[j] lt slack[3]
-          let slack[3] = edge_time - clock_edges[j]
-        end
-      end
-    end
-    let k = k + 1
-  end
-end
-
-* sampling edges of clk1g
-let clock_edges = edges_clk1g
-let clock_count = count_clk1g
-foreach name xtree_e.split00 xtree_e.split01 xtree_e.split10 xtree_e.split11 xtree_o.split00 xtree_o.split01 xtree_o.split10 xtree_o.split11
-  let signal = v($name)
-  let above = signal gt vh
-  let j = 0
-  let k = floor(window_start/dt)
-  while k le last
-    if above[k] ne above[k-1]
-      let edge_time = time[k-1] + (vh - signal[k-1])/(signal[k] - signal[k-1])*dt
-      while (j lt clock_count - 2) and (clock_edges[j+1] lt edge_time)
-        let j = j + 1
-      end
-      if (clock_edges[j] lt edge_time) and (clock_edges[j+1] gt edge_time)
-        if clock_edges[j+1] - edge_time lt slack[4]
-          let slack[4] = clock_edges[j+1] - edge_time
-        end
-        if edge_time - clock_edges[j] lt slack[5]
-          let slack[5] = edge_time - clock_edges[j]
-        end
-      end
-    end
-    let k = k + 1
-  end
-end
-
-* power of retime, dividers and trees over four clk500 periods
-let from = floor(4e-9/dt + 0.5)
-let current = i(vdut)
-let power = -mean(current[from,last])*supply
-
-let kept[0] = errors
-let kept[1] = bits
-let kept[2] = power
-let kept[3] = latency
-let kept[4] = capture_wait
-let kept[5] = divider_errors
-let kept[6] = mean_delay_e
-let kept[7] = mean_delay_o
-let kept[8] = slack[0]
-let kept[9] = slack[1]
-let kept[10] = slack[2]
-let kept[11] = slack[3]
-let kept[12] = slack[4]
-let kept[13] = slack[5]
-let kept[14] = ck_edge
-let kept[21] = slowest
-let kept[22] = fastest
-let kept[23] = slicer_errors
-
-* sweep run
-echo "demux: sweep run, every data source walks up to 70 ps late and 91 ps early"
-alterparam sweep=1
-reset
-save v(vdd_dut) v(ck) v(clk4) v(slicer_e) v(slicer_o) v(fixture_clk) v(fixture_d) v(fixture_q0) v(fixture_q1)
-save v(xtree_e.split0) v(xtree_e.split1) v(xtree_o.split0) v(xtree_o.split1)
-tran 1p 12n uic
-linearize v(vdd_dut) v(ck) v(clk4) v(slicer_e) v(slicer_o) v(fixture_clk) v(fixture_d) v(fixture_q0) v(fixture_q1) v(xtree_e.split0) v(xtree_e.split1) v(xtree_o.split0) v(xtree_o.split1)
-let dt = time[1] - time[0]
-let last = length(time) - 1
-let supply = v(vdd_dut)[last]
-let vh = supply/2
-echo "demux: sweep run done, reading edges"
-
-* find the crossings of each net
-foreach name ck clk4 slicer_e slicer_o fixture_clk fixture_d
-  let signal = v($name)
-  let above = signal gt vh
-  let crossing = vector(400)
-  let direction = vector(400)
-  let count = 0
-  let k = 1
-  while k le last
-    if above[k] ne above[k-1]
-      let crossing[count] = time[k-1] + (vh - signal[k-1])/(signal[k] - signal[k-1])*dt
-      let direction[count] = above[k]
-      let count = count + 1
-    end
-    let k = k + 1
-  end
-  let edges_$name = crossing
-  let rising_$name = direction
-  let count_$name = count
-end
-
-
-* number the CK edges from the first pulse of the bench source
-let ck_rise = vector(100)
-let ck_fall = vector(100)
-let rises = 0
-let falls = 0
-let n = 0
-while n lt count_ck
-  if edges_ck[n] gt first_edge - 10e-12
-    if (rising_ck[n] eq 1) and (rises lt 100)
-      let ck_rise[rises] = edges_ck[n]
-      let rises = rises + 1
-    end
-    if (rising_ck[n] eq 0) and (rises gt 0) and (falls lt 100)
-      let ck_fall[falls] = edges_ck[n]
-      let falls = falls + 1
-    end
-  end
-  let n = n + 1
-end
-
-* number the edges of the lone cell's clock
-let fixture_edge = vector(100)
-let fixture_edges = 0
-let n = 0
-while n lt count_fixture_clk
-  if (edges_fixture_clk[n] gt first_edge - 10e-12) and (fixture_edges lt 100)
-    let fixture_edge[fixture_edges] = edges_fixture_clk[n]
-    let fixture_edges = fixture_edges + 1
-  end
-  let n = n + 1
-end
-
-* delay of each transition of slicer_e after its clock edge
-let delay_e = vector(96)*0 + 1
-let sum_e = 0
-let pointer = 0
-let faults = 0
-let k = 1
-while k lt bits_per_path
-  if (pattern_e[k] ne pattern_e[k-1]) and (pointer lt count_slicer_e) and (k lt rises)
-    if rising_slicer_e[pointer] ne pattern_e[k]
-      let faults = faults + 1
-    end
-    let delay_e[k] = edges_slicer_e[pointer] - ck_rise[k]
-    let sum_e = sum_e + delay_e[k]
-    let pointer = pointer + 1
-  end
-  let k = k + 1
-end
-if (faults gt 0) or (pointer lt 20)
-  echo "Error: slicer_e does not carry the pattern"
-  quit
-end
-let mean_delay_e = sum_e/pointer
-
-* delay of each transition of slicer_o after its clock edge
-let delay_o = vector(96)*0 + 1
-let sum_o = 0
-let pointer = 0
-let faults = 0
-let k = 1
-while k lt bits_per_path
-  if (pattern_o[k] ne pattern_o[k-1]) and (pointer lt count_slicer_o) and (k lt falls)
-    if rising_slicer_o[pointer] ne pattern_o[k]
-      let faults = faults + 1
-    end
-    let delay_o[k] = edges_slicer_o[pointer] - ck_fall[k]
-    let sum_o = sum_o + delay_o[k]
-    let pointer = pointer + 1
-  end
-  let k = k + 1
-end
-if (faults gt 0) or (pointer lt 20)
-  echo "Error: slicer_o does not carry the pattern"
-  quit
-end
-let mean_delay_o = sum_o/pointer
-
-* delay of each transition of fixture_d after its clock edge
-let delay_f = vector(96)*0 + 1
-let sum_f = 0
-let pointer = 0
-let faults = 0
-let k = 1
-while k lt bits_per_path
-  if (pattern_f[k] ne pattern_f[k-1]) and (pointer lt count_fixture_d) and (k lt fixture_edges)
-    if rising_fixture_d[pointer] ne pattern_f[k]
-      let faults = faults + 1
-    end
-    let delay_f[k] = edges_fixture_d[pointer] - fixture_edge[k]
-    let sum_f = sum_f + delay_f[k]
-    let pointer = pointer + 1
-  end
-  let k = k + 1
-end
-if (faults gt 0) or (pointer lt 20)
-  echo "Error: fixture_d does not carry the pattern"
-  quit
-end
-let mean_delay_f = sum_f/pointer
-
-* level-1 outputs of tree E, read on clk4 falling: the bits of the CK edges three and two before
-let wrong_e = vector(96)*0 - 1
-let seen = 0
-let n = 0
-while n lt count_clk4
-  if (rising_clk4[n] eq 0) and (edges_clk4[n] gt release_time)
-    let seen = seen + 1
-    let cycle = floor((edges_clk4[n] - ck_rise[0])/bit_time + 0.5)
-    if (seen gt 2) and (cycle - 2 lt bits_per_path)
-      let index = floor(edges_clk4[n]/dt + 0.5)
-      let wrong_e[cycle - 3] = (v(xtree_e.split0)[index] gt vh) ne pattern_e[cycle - 3]
-      let wrong_e[cycle - 2] = (v(xtree_e.split1)[index] gt vh) ne pattern_e[cycle - 2]
-    end
-  end
-  let n = n + 1
-end
-
-* level-1 outputs of tree O, read on clk4 falling: the bits of the CK edges three and two before
-let wrong_o = vector(96)*0 - 1
-let seen = 0
-let n = 0
-while n lt count_clk4
-  if (rising_clk4[n] eq 0) and (edges_clk4[n] gt release_time)
-    let seen = seen + 1
-    let cycle = floor((edges_clk4[n] - ck_rise[0])/bit_time + 0.5)
-    if (seen gt 2) and (cycle - 2 lt bits_per_path)
-      let index = floor(edges_clk4[n]/dt + 0.5)
-      let wrong_o[cycle - 3] = (v(xtree_o.split0)[index] gt vh) ne pattern_o[cycle - 3]
-      let wrong_o[cycle - 2] = (v(xtree_o.split1)[index] gt vh) ne pattern_o[cycle - 2]
-    end
-  end
-  let n = n + 1
-end
-
-* lone cell outputs, read on its clock falling: the bits of the edges three and two before
-let wrong_f = vector(96)*0 - 1
-let n = 5
-while n lt fixture_edges
-  if n - 2*floor(n/2) eq 1
-    let index = floor(fixture_edge[n]/dt + 0.5)
-    if n - 2 lt bits_per_path
-      let wrong_f[n - 3] = (v(fixture_q0)[index] gt vh) ne pattern_f[n - 3]
-      let wrong_f[n - 2] = (v(fixture_q1)[index] gt vh) ne pattern_f[n - 2]
-    end
-  end
-  let n = n + 1
-end
-
-* walk the late ramp of slicer_e to its first error, then the early ramp
-let found = 0
-let passed = 0
-let good = -1
-let k = ramp_first + 1
-while (k le ramp_top) and (found eq 0)
-  if (delay_e[k] lt 0.5e-9) and (wrong_e[k] ge 0)
-    if wrong_e[k] eq 0
-      let good = delay_e[k]
-      let passed = 1
-    else
-      let found = 1
-    end
-  end
-  let k = k + 1
-end
-if (found eq 0) or (passed eq 0)
-  echo "Error: the late ramp of slicer_e has no clean edge"
-end
-let kept[15] = good
-let found = 0
-let passed = 0
-let good = -1
-let k = ramp_back
-while (k le ramp_last) and (found eq 0)
-  if (delay_e[k] lt 0.5e-9) and (wrong_e[k-1] ge 0)
-    if wrong_e[k-1] eq 0
-      let good = delay_e[k]
-      let passed = 1
-    else
-      let found = 1
-    end
-  end
-  let k = k + 1
-end
-if (found eq 0) or (passed eq 0)
-  echo "Error: the early ramp of slicer_e has no clean edge"
-end
-let kept[16] = good
-
-* walk the late ramp of slicer_o to its first error, then the early ramp
-let found = 0
-let passed = 0
-let good = -1
-let k = ramp_first + 1
-while (k le ramp_top) and (found eq 0)
-  if (delay_o[k] lt 0.5e-9) and (wrong_o[k] ge 0)
-    if wrong_o[k] eq 0
-      let good = delay_o[k]
-      let passed = 1
-    else
-      let found = 1
-    end
-  end
-  let k = k + 1
-end
-if (found eq 0) or (passed eq 0)
-  echo "Error: the late ramp of slicer_o has no clean edge"
-end
-let kept[17] = good
-let found = 0
-let passed = 0
-let good = -1
-let k = ramp_back
-while (k le ramp_last) and (found eq 0)
-  if (delay_o[k] lt 0.5e-9) and (wrong_o[k-1] ge 0)
-    if wrong_o[k-1] eq 0
-      let good = delay_o[k]
-      let passed = 1
-    else
-      let found = 1
-    end
-  end
-  let k = k + 1
-end
-if (found eq 0) or (passed eq 0)
-  echo "Error: the early ramp of slicer_o has no clean edge"
-end
-let kept[18] = good
-
-* walk the late ramp of the lone cell to its first error, then the early ramp
-let found = 0
-let passed = 0
-let good = -1
-let k = ramp_first + 1
-while (k le ramp_top) and (found eq 0)
-  if (delay_f[k] lt 0.5e-9) and (wrong_f[k] ge 0)
-    if wrong_f[k] eq 0
-      let good = delay_f[k] + fixture_edge[k] - fixture_edge[k+1]
-      let passed = 1
-    else
-      let found = 1
-    end
-  end
-  let k = k + 1
-end
-if (found eq 0) or (passed eq 0)
-  echo "Error: the late ramp of the lone cell has no clean edge"
-end
-let kept[19] = good
-let found = 0
-let passed = 0
-let good = -1
-let k = ramp_back
-while (k le ramp_last) and (found eq 0)
-  if (delay_f[k] lt 0.5e-9) and (wrong_f[k-1] ge 0)
-    if wrong_f[k-1] eq 0
-      let good = delay_f[k]
-      let passed = 1
-    else
-      let found = 1
-    end
-  end
-  let k = k + 1
-end
-if (found eq 0) or (passed eq 0)
-  echo "Error: the early ramp of the lone cell has no clean edge"
-end
-let kept[20] = good
-
-* margins: first boundaries against the real slicers' delays, inner ones against the lone cell
-let cell_setup = -kept[19]
-let cell_hold = kept[20]
-let setup_margin = vector(5)
-let hold_margin = vector(5)
-let setup_margin[0] = kept[15] - kept[21]
-let hold_margin[0] = kept[22] - kept[16]
-let setup_margin[1] = kept[17] - kept[21]
-let hold_margin[1] = kept[22] - kept[18]
-let setup_margin[2] = kept[8] - cell_setup
-let hold_margin[2] = kept[9] - cell_hold
-let setup_margin[3] = kept[10] - cell_setup
-let hold_margin[3] = kept[11] - cell_hold
-let setup_margin[4] = kept[12] - cell_setup
-let hold_margin[4] = kept[13] - cell_hold
-let ps = setup_margin*1e12
-let hs = hold_margin*1e12
-
-* figures
-let figure = kept[0]
-echo "errors = $&figure"
-let figure = kept[1]
-echo "bits = $&figure"
-let figure = kept[2]*1e3
-echo "power_mw = $&figure"
-let figure = vecmin(ps)
-echo "setup_margin_min_ps = $&figure"
-let figure = vecmin(hs)
-echo "hold_margin_min_ps = $&figure"
-let figure = ps[0]
-echo "setup_margin_retime_ps = $&figure"
-let figure = hs[0]
-echo "hold_margin_retime_ps = $&figure"
-let figure = ps[1]
-echo "setup_margin_level1_o_ps = $&figure"
-let figure = hs[1]
-echo "hold_margin_level1_o_ps = $&figure"
-let figure = ps[2]
-echo "setup_margin_level1_e_ps = $&figure"
-let figure = hs[2]
-echo "hold_margin_level1_e_ps = $&figure"
-let figure = ps[3]
-echo "setup_margin_level2_ps = $&figure"
-let figure = hs[3]
-echo "hold_margin_level2_ps = $&figure"
-let figure = ps[4]
-echo "setup_margin_level3_ps = $&figure"
-let figure = hs[4]
-echo "hold_margin_level3_ps = $&figure"
-let figure = cell_setup*1e12
-echo "cell_setup_ps = $&figure"
-let figure = cell_hold*1e12
-echo "cell_hold_ps = $&figure"
-let figure = kept[15]*1e12
-echo "latest_slicer_e_ps = $&figure"
-let figure = kept[16]*1e12
-echo "earliest_slicer_e_ps = $&figure"
-let figure = kept[17]*1e12
-echo "latest_slicer_o_ps = $&figure"
-let figure = kept[18]*1e12
-echo "earliest_slicer_o_ps = $&figure"
-let figure = kept[21]*1e12
-echo "slicer_delay_1mv_ps = $&figure"
-let figure = kept[22]*1e12
-echo "slicer_delay_250mv_ps = $&figure"
-let figure = kept[23]
-echo "slicer_errors = $&figure"
-let figure = kept[6]*1e12
-echo "data_delay_e_ps = $&figure"
-let figure = kept[7]*1e12
-echo "data_delay_o_ps = $&figure"
-let figure = kept[14]*1e12
-echo "ck_edge_ps = $&figure"
-let figure = kept[3]*1e12
-echo "latency_slicer_to_d16_ps = $&figure"
-let figure = kept[4]*1e12
-echo "latency_d16_to_capture_ps = $&figure"
-let figure = kept[5]
-echo "divider_errors = $&figure"
-
-
+run
+wrdata demux_waves.txt v(vdd_dut) v(ck) v(clk4) v(clk2) v(clk1g) v(clk500) v(slicer_e) v(slicer_o) v(retimed) i(vdut) v(xtree_e.split0) v(xtree_e.split1) v(xtree_o.split0) v(xtree_o.split1) v(xtree_e.split00) v(xtree_e.split01) v(xtree_e.split10) v(xtree_e.split11) v(xtree_o.split00) v(xtree_o.split01) v(xtree_o.split10) v(xtree_o.split11) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(slow_q) v(fast_q) v(fixture_clk) v(fixture_d) v(fixture_q0) v(fixture_q1)
 .endc
 .end

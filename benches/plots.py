@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plots."""
+import json
 import os
 import sys
 
@@ -36,10 +37,16 @@ def eye(run, output):
     import lane
     time = data[:, 0]
     differential = (data[:, 1] - data[:, 3]) * 1e3
-    start = lane.DATA_START + lane.PREAMBLE_BITS * UI
-    stop = lane.DATA_START + (lane.PREAMBLE_BITS + lane.PAYLOAD_BITS) * UI
+    figures_path = os.path.join(run, "lane_figures.json")
+    if not os.path.isfile(figures_path):
+        sys.exit(f"plots: missing {figures_path}")
+    with open(figures_path) as handle:
+        last = int(json.load(handle)["payload_end_bit"])
+    first = last - lane.PAYLOAD_BITS
+    start = lane.DATA_START + first * UI
+    stop = lane.DATA_START + last * UI
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    for bit in range(lane.PREAMBLE_BITS, lane.PREAMBLE_BITS + lane.PAYLOAD_BITS):
+    for bit in range(first, last):
         centre = lane.DATA_START + bit * UI + best
         window = (time > centre - UI) & (time < centre + UI)
         if window.any() and start - UI < centre < stop + 12 * UI:

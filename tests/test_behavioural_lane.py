@@ -30,6 +30,8 @@ def test_behavioural_lane_carries_prbs7(tmp_path):
         "SIGNOFF_NETLIST": str(netlist),
         "SIGNOFF_VDD": "0.7",
         "SIGNOFF_CORNER": "tt",
+        # The behavioural blocks have no model to train on, so the test gives codes that centre their eye
+        "LANE_CODES": os.path.join(HERE, "cases", "lane_codes.json"),
     })
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lane.py"), "--behavioural"],
                             env=environment, capture_output=True, text=True, cwd=ROOT)

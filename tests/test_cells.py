@@ -130,7 +130,8 @@ def test_lane_deck_uses_every_cell(tmp_path):
     header.write_text("* tt\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
-    deck, _, _, _ = lane.write_deck(str(tmp_path), str(header), str(netlist), lane.CODES["tt"], 1.0, False)
+    codes = lane.read_codes(os.path.join(ROOT, "tests", "cases", "lane_codes.json"))
+    deck, _, _ = lane.write_deck(str(tmp_path), str(header), str(netlist), codes, 0.7)
     text = open(deck).read()
     assert f".include {netlist}" in text
     assert "behavioural" not in text
