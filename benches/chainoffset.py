@@ -15,12 +15,17 @@ make at each code and mean in the coverage and in the half-B currents.
 """
 import os
 import re
+import resource
 import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from model.ngspice_log import ABORT_PATTERNS as NGSPICE_ABORTS, abort_line, lost_operating_point  # noqa: E402
 
 SEEDS = list(range(1, 33))
 SIGMA_ONE_FIN = 0.025
@@ -62,13 +67,8 @@ RAMP_POINTS = 20
 PARENTS = {"ctle": "analog/ctle.sp", "la": "analog/la.sp"}
 LINES = ["autozero"]
 
-ABORT_PATTERNS = [
-    r"simulation\(s\) aborted",
-    r"[Tt]imestep too small",
-    r"doAnalyses",
-    r"^\s*Error",
-    r"[Ff]atal",
-    r"no such vector",
+# Aborts, with a missing definition or a wrong parameter
+ABORT_PATTERNS = NGSPICE_ABORTS + [
     r"[Uu]nable to find definition",
     r"[Tt]oo (few|many) parameters",
     r"[Uu]ndefined parameter",
@@ -404,15 +404,12 @@ def check_log(text, returncode):
     """Raise on a failed or aborted ngspice run, whatever its exit code."""
     if returncode != 0:
         raise ChainError(f"ngspice exited with code {returncode}")
-    for pattern in ABORT_PATTERNS:
-        match = re.search(pattern, text, re.MULTILINE)
-        if match:
-            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-            raise ChainError(f"ngspice failed: {line.strip()}")
-    finished = r"(gmin|source) stepping completed"
-    for match in re.finditer(r"singular matrix", text, re.IGNORECASE):
-        if not re.search(finished, text[match.end():], re.IGNORECASE):
-            raise ChainError("ngspice found no operating point (singular matrix)")
+    line = abort_line(text, ABORT_PATTERNS)
+    if line:
+        raise ChainError(f"ngspice failed: {line}")
+    line = lost_operating_point(text)
+    if line:
+        raise ChainError(f"ngspice found no operating point: {line}")
 
 
 def run_ngspice(folder, name, deck):
@@ -834,6 +831,9 @@ def main():
     if not failures:
         figures.append(("coverage_margin_mv", min(margins) * 1e3))
 
+    # Print the run's CPU time with every ngspice run it waited for
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures.append(("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime))
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     if failures:

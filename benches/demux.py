@@ -9,9 +9,10 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-sys.path.insert(0, HERE)
+sys.path[:0] = [HERE, ROOT]
 
 import demux_sources  # noqa: E402
+from model.ngspice_log import ABORT_PATTERNS as NGSPICE_ABORTS, abort_line  # noqa: E402
 
 DECK = os.path.join(HERE, "demux.sp")
 LEAVES = ["slicer", "tspc_dff", "tspc_demux2", "tspc_div2"]
@@ -40,15 +41,8 @@ SAVED = (["v(vdd_dut)", "v(ck)", "v(clk4)", "v(clk2)", "v(clk1g)", "v(clk500)", 
          + [f"v(d{bit})" for bit in range(16)]
          + ["v(slow_q)", "v(fast_q)", "v(fixture_clk)", "v(fixture_d)", "v(fixture_q0)", "v(fixture_q1)"])
 
-ABORT_PATTERNS = [
-    r"simulation\(s\) aborted",
-    r"[Tt]imestep too small",
-    r"doAnalyses",
-    r"^\s*Error",
-    r"[Ff]atal",
-    r"no such vector",
-    r"interrupted",
-]
+# Aborts, with an interrupted run
+ABORT_PATTERNS = NGSPICE_ABORTS + [r"interrupted"]
 
 
 class DemuxError(Exception):
@@ -84,11 +78,9 @@ def check_log(text, returncode):
     """Raise on a failed or aborted ngspice run."""
     if returncode != 0:
         raise DemuxError(f"ngspice exited with code {returncode}")
-    for pattern in ABORT_PATTERNS:
-        match = re.search(pattern, text, re.MULTILINE)
-        if match:
-            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-            raise DemuxError(f"ngspice aborted: {line.strip()}")
+    line = abort_line(text, ABORT_PATTERNS)
+    if line:
+        raise DemuxError(f"ngspice aborted: {line}")
     if "transient" not in text.lower():
         raise DemuxError("ngspice log shows no transient analysis")
 

@@ -11,6 +11,12 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+# The transistors' eye is measured as the model's, so that the two compare like for like
+from model.eye import EyeError, eye_figures, eye_profile  # noqa: E402
+from model.ngspice_log import ABORT_PATTERNS, abort_line, lost_operating_point  # noqa: E402
 
 BIT_RATE = 16e9
 UI = 1.0 / BIT_RATE
@@ -60,14 +66,6 @@ LOGIC = ["benches/lane_logic.sv", "rtl/rx_deser2.sv"]
 SAVED = (["v(xlane.slicep)", "v(xlane.slicen)", "v(xlane.ck)", "v(clk500)", "i(vdd)"]
          + [f"v(word{bit})" for bit in range(WORD_BITS)])
 
-ABORT_PATTERNS = [
-    r"simulation\(s\) aborted",
-    r"[Tt]imestep too small",
-    r"doAnalyses",
-    r"^\s*Error",
-    r"[Ff]atal",
-    r"no such vector",
-]
 # The pause that the stop on the logic's flag asks for. ngspice reports it with the last message of the run, which may
 # be an earlier time point's non-convergence that a smaller step has since cured.
 FLAG_PAUSE = (r"condition met: stop\s+when v\(last_word\)[^\n]*\n\s*doAnalyses: [^\n]*\n\s*"
@@ -316,18 +314,12 @@ def check_log(text, returncode):
         raise LaneError(f"ngspice exited with code {returncode}")
     # the stop on the logic's flag pauses the analysis, which is no abort
     text = re.sub(FLAG_PAUSE, "condition met: stop on the last word", text)
-    for pattern in ABORT_PATTERNS:
-        match = re.search(pattern, text, re.MULTILINE)
-        if match:
-            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-            raise LaneError(f"ngspice aborted: {line.strip()}")
-    # Gmin stepping, source stepping or the transient start may meet a singular matrix and still finish; a
-    # singular matrix after which none of them finished leaves no operating point.
-    finished = r"(gmin|source) stepping completed|transient op finished successfully"
-    for match in re.finditer(r"singular matrix", text):
-        if not re.search(finished, text[match.end():], re.IGNORECASE):
-            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-            raise LaneError(f"ngspice found no operating point: {line.strip()}")
+    line = abort_line(text, ABORT_PATTERNS)
+    if line:
+        raise LaneError(f"ngspice aborted: {line}")
+    line = lost_operating_point(text)
+    if line:
+        raise LaneError(f"ngspice found no operating point: {line}")
     if "Transient" not in text and "transient" not in text:
         raise LaneError("ngspice log shows no transient analysis")
 
@@ -451,55 +443,6 @@ def register_delay(words, offset, end, payload=PAYLOAD_BITS):
 
 # Eye
 
-def eye_profile(time, differential, bits, start, first, last, span=12, resolution=0.25e-12):
-    """Lowest one and highest zero at each sampling phase, over sent bits first to last - 1."""
-    phases = np.arange(0.0, span * UI, resolution)
-    payload = np.arange(first, last)
-    moments = start + payload[:, None] * UI + phases[None, :]
-    if moments.max() > time[-1]:
-        raise LaneError("the waveform ends before the eye's last bit")
-    values = np.interp(moments, time, differential)
-    ones = np.array([bits[k] for k in payload], dtype=bool)
-    if ones.all() or (~ones).all():
-        raise LaneError("the payload holds only one level")
-    lowest_one = values[ones].min(axis=0)
-    highest_zero = values[~ones].max(axis=0)
-    return phases, lowest_one, highest_zero
-
-
-def eye_figures(phases, lowest_one, highest_zero):
-    """Eye height, width at zero threshold, vertical centre and horizontal centre phase.
-
-    The width's ends lie where the opening at zero threshold closes, interpolated between the profile's phases.
-    """
-    opening = lowest_one - highest_zero
-    best = int(np.argmax(opening))
-    height = float(opening[best])
-    centre_level = float((lowest_one[best] + highest_zero[best]) / 2)
-    step = phases[1] - phases[0]
-    limit = int(round(UI / step))
-    # margin of the zero threshold inside the eye: positive while both levels clear it
-    margin = np.minimum(lowest_one, -highest_zero)
-    if margin[best] <= 0 or height <= 0:
-        return height, 0.0, centre_level, float(phases[best])
-    # the contiguous open region around the best phase, at most one UI long
-    left = best
-    while left > 0 and margin[left - 1] > 0 and best - left < limit:
-        left -= 1
-    right = best
-    while right < len(phases) - 1 and margin[right + 1] > 0 and right - left < limit:
-        right += 1
-    start = phases[left] - step / 2
-    if left > 0 and margin[left - 1] <= 0:
-        start = phases[left - 1] + step * margin[left - 1] / (margin[left - 1] - margin[left])
-    stop = phases[right] + step / 2
-    if right < len(phases) - 1 and margin[right + 1] <= 0:
-        stop = phases[right] + step * margin[right] / (margin[right] - margin[right + 1])
-    width = (stop - start) / UI
-    centre_phase = float((start + stop) / 2)
-    return height, min(width, 1.0), centre_level, centre_phase
-
-
 def sampling_offset(edges, centre_phase, start):
     """Mean clock edge less the eye's centre, in UI, wrapped to half a UI."""
     if len(edges) == 0:
@@ -540,7 +483,11 @@ def measure(time, waves, bits, vdd, aperture=0.0):
         raise LaneError("the registered words hold no whole payload: the run stopped early or the words are wrong")
 
     differential = waves["v(xlane.slicep)"] - waves["v(xlane.slicen)"]
-    phases, lowest_one, highest_zero = eye_profile(time, differential, bits, DATA_START, end - PAYLOAD_BITS, end)
+    try:
+        phases, lowest_one, highest_zero = eye_profile(time, differential, bits, DATA_START, end - PAYLOAD_BITS,
+                                                       end)
+    except EyeError as error:
+        raise LaneError(str(error)) from error
     height, width, centre_level, centre_phase = eye_figures(phases, lowest_one, highest_zero)
 
     # E samples on CK rising, O on CK falling, each an aperture delay after the crossing
@@ -658,6 +605,9 @@ def main():
         print(f"trained_{name} = {int(codes[name])}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    # Print the run's CPU time, with the block measurements, the training and ngspice
+    from training import cpu_seconds
+    print(f"cpu_s = {cpu_seconds():.1f}")
     if figures["bits"] < PAYLOAD_BITS:
         sys.exit(f"lane: only {figures['bits']} bits compared")
 

@@ -32,16 +32,21 @@ def eye_profile(time, differential, bits, start, first, last, span=12, resolutio
 
 
 def eye_figures(phases, lowest_one, highest_zero):
-    """Eye height at the best phase, width at zero threshold, vertical centre and the centre phase of the width."""
+    """Eye height at the best phase, width at zero threshold, vertical centre and the centre phase of the width.
+
+    The width's ends lie where the opening at zero threshold closes, interpolated between the profile's phases.
+    """
     opening = lowest_one - highest_zero
     best = int(np.argmax(opening))
     height = float(opening[best])
     centre_level = float((lowest_one[best] + highest_zero[best]) / 2)
     step = phases[1] - phases[0]
     limit = int(round(UI / step))
+    # margin of the zero threshold inside the eye: positive while both levels clear it
     margin = np.minimum(lowest_one, -highest_zero)
     if margin[best] <= 0 or height <= 0:
         return height, 0.0, centre_level, float(phases[best])
+    # the contiguous open region around the best phase, at most one UI long
     left = best
     while left > 0 and margin[left - 1] > 0 and best - left < limit:
         left -= 1
@@ -49,10 +54,10 @@ def eye_figures(phases, lowest_one, highest_zero):
     while right < len(phases) - 1 and margin[right + 1] > 0 and right - left < limit:
         right += 1
     start = phases[left] - step / 2
-    if left > 0:
+    if left > 0 and margin[left - 1] <= 0:
         start = phases[left - 1] + step * margin[left - 1] / (margin[left - 1] - margin[left])
     stop = phases[right] + step / 2
-    if right < len(phases) - 1:
+    if right < len(phases) - 1 and margin[right + 1] <= 0:
         stop = phases[right] + step * margin[right] / (margin[right] - margin[right + 1])
     return height, min((stop - start) / UI, 1.0), centre_level, float((start + stop) / 2)
 

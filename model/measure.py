@@ -8,6 +8,7 @@ from dataclasses import dataclass, field, fields
 
 import numpy as np
 
+from model.ngspice_log import ABORT_PATTERNS as NGSPICE_ABORTS, abort_line, lost_operating_point
 from model.stimulus import UI, photocurrent_points, prbs7
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -46,13 +47,9 @@ RETRIED_FAILURE = [
     r"Error: The operating point could not be simulated successfully\.?",
     r"doAnalyses: \w+:\s+Timestep too small;[^\n]*?trouble with node \"?[^\s\"]+\"?",
 ]
-ABORT_PATTERNS = [
-    r"simulation\(s\) aborted",
-    r"[Tt]imestep too small",
-    r"doAnalyses",
-    r"^\s*Error",
-    r"[Ff]atal",
-    r"no such vector",
+
+# Aborts, with a missing definition or an empty run
+ABORT_PATTERNS = NGSPICE_ABORTS + [
     r"[Uu]nable to find definition",
     r"[Uu]nknown subckt",
     r"no simulations run",
@@ -184,18 +181,12 @@ def check_log(text, returncode):
             raise MeasurementError(f"ngspice aborted {aborted} analyses and retried {retried}")
         for pattern in RETRIED_FAILURE:
             text = re.sub(pattern, "", text)
-    for pattern in ABORT_PATTERNS:
-        match = re.search(pattern, text, re.MULTILINE)
-        if match:
-            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-            raise MeasurementError(f"ngspice aborted: {line.strip()}")
-    # Gmin or source stepping may meet a singular matrix and still finish; one after which neither finished
-    # leaves no operating point.
-    finished = r"(gmin|source) stepping completed|transient op finished successfully"
-    for match in re.finditer(r"singular matrix", text):
-        if not re.search(finished, text[match.end():], re.IGNORECASE):
-            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-            raise MeasurementError(f"ngspice found no operating point: {line.strip()}")
+    line = abort_line(text, ABORT_PATTERNS)
+    if line:
+        raise MeasurementError(f"ngspice aborted: {line}")
+    line = lost_operating_point(text)
+    if line:
+        raise MeasurementError(f"ngspice found no operating point: {line}")
 
 
 def child_seconds():

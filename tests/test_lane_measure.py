@@ -283,7 +283,7 @@ def test_eye_closed_at_zero_threshold_has_no_width():
 def test_eye_fails_on_a_short_waveform():
     bits = lane.prbs7(191)
     time, differential = nrz(bits, 0.1, 0.0, 20e-12, 0.0)
-    with pytest.raises(lane.LaneError):
+    with pytest.raises(lane.EyeError):
         lane.eye_profile(time[: len(time) // 2], differential[: len(time) // 2], bits, lane.DATA_START, 64, 191)
 
 
