@@ -28,3 +28,26 @@ plots: lane detector
 test: .venv/ready
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+
+# Run each block's shortest bench at the crossed corners, outside CI, and write doc/crossed_corners.md
+.PHONY: crossed
+crossed: .venv/ready
+	$(PYTHON) benches/crossed.py
+
+# Compare the lane at its own time step with a 1 ps step, on the same codes, into doc/lane_step.md
+LANE_STEP_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+LANE_STEP_JOBS ?= 5
+.PHONY: lane-step
+lane-step: .venv/ready
+	$(PYTHON) benches/lane_step.py --jobs $(LANE_STEP_JOBS) --corners $(LANE_STEP_CORNERS)
+
+# Measure, fit and run the lane model at the corner of a signoff run folder, against its lane if it holds one
+.PHONY: model-check
+model-check: .venv/ready
+	$(PYTHON) -m model.run $(FOLDER)
+
+# Train the logic on the lane model at tt and draw its codes and window errors against time
+.PHONY: train
+train: .venv/ready
+	signoff sim $(CONFIG) model --corner tt --out build/train
+	$(PYTHON) benches/training.py --plot build/train/spec/model/tt/training/training_result.json doc/plots/training_tt.png

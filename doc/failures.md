@@ -56,6 +56,24 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
   it. Cause: the check read the warning as an abort. Fix: a singular matrix fails the run only when no stepping and
   no transient start finishes after it.
 
+- **The d_cosim bridges ran the logic at 1 ns resolution.** The SystemVerilog wrapper had no timescale, so
+  Icarus rounded every 1 ps bridge delay up. Fix: `timescale 1ps/1ps` in the lane's wrapper.
+- **The lane ran past its last payload word.** The transient ran a fixed time after the payload. Fix: a stop flag
+  from the word compare ends the run one word after the last payload word.
+- **Longer time steps moved lane figures by more than 2 % of their scale.** At 2 ps the slicer clock came 0.6 ps
+  later than at 1 ps, 10 % of the sampling offset's limit; at 1.25 ps the sampling offset moved by 2.2 % of its
+  scale at ff_cold and ff_hot and the eye's centre by 2.3 % at ff_hot, for about a tenth less CPU time. Cause: the
+  delay line's edges carry most of the step's error. Fix: the lane keeps 1 ps, with KLU, which took 23 % less
+  time than the default solver.
+- **A preamble from the zero level cost 16 % of the lane's time.** From the zero level, even 79 bits of preamble
+  still moved the eye's centre by 0.5 ps, because the CTLE's low-frequency zero settles slowly. Fix: the
+  photocurrent holds its mean until the data start; 47 bits from the mean gave the eye of 79 and 143 bits to four
+  digits, and the preamble is 32 to 63 bits.
+- **The lane misses its budget of 8 CPU-minutes a corner on a loaded machine.** A run at tt alone took 6.97
+  CPU-minutes with its block measurements, fit and training, but 13.6 to 15.6 while about ten simulations shared
+  the 8-core machine. Attempts: a 2 ps step and a 1.25 ps step (both moved figures past the 2 % rule), KLU (23 %
+  less), and the 32-bit preamble from the mean (16 % less). It stays in the pending list.
+
 ## Demultiplexer
 
 - **Hold at the first tree level of path O was 13.8 ps at ss_hot against 15 ps.** Setup at the first level of path E
@@ -69,3 +87,83 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **The clock bench took 21 to 26 CPU minutes a corner.** It ran one transient for each of the 64 codes. Fix: one
   transient that walks the thermometer code line by line, with the same figures at tt (range 119.4 against 119.1 ps)
   in 6 to 9 CPU minutes.
+
+## Limiting amplifier
+
+- **The LA's gain and swing fell out of budget at crossed corners.** With every resistor and capacitor 20 % low at
+  ss_cold and ss_hot the gain and the limited swing fell short, and with them 20 % high at ff_hot the swing rose past
+  its budget. Cause: the tails were ratio copies of the bias current, so gm x R and the swing I x R followed the
+  resistor spread, and the PMOS loads were ratio copies facing NMOS tails. Fix: the input pairs' tails are copies
+  of a Widlar current, which goes as absolute temperature over R; the shunt pair's tail is held by a replica loop at
+  I x R = 0.35 vdd; the first-drain loads are self-biased from their own drains and an output common-mode loop sets
+  the second. The gain is 24.7 to 29.3 dB and the swing 318 to 379 mVppd over the locked corners, and the crossed
+  cases are kept as rows.
+
+## Slicer
+
+- **The trim range missed its row at three crossed corners.** It fell 5.8 mV short at ss_cold and 3.6 mV at ss_hot
+  with every resistor and capacitor 20 % low, and 0.6 mV short at ff_hot at 0.665 V. Cause: the ladders give vdd x
+  code / 128, so the range shrinks with the supply, and the trim gates are held by 20 fF x cfac against kickback
+  while the inputs are driven through 300 ohm x rfac, so low passives cost another 3 %. The locked slow corners kept
+  only 0.5 and 1.9 mV of margin. Fix: the ladder-to-gate gain raised from 0.314 to 0.340; the margin is now 17.2 mV
+  at ss_cold and 18.6 mV at ss_hot, and the crossed cases are kept as rows.
+
+## Offset cancellation
+
+- **The first offset DAC had too little reach.** A first cut of +-76 mV at the LA's input missed the chain's need
+  by 0.3 mV at tt. Fix: a reach of about +-105 to 130 mV over the corners.
+- **A complementary trim-style ladder would not simulate.** Eight inverters on the code lines made every code step
+  of a DC sweep take about 400 iterations of gmin stepping. Fix: a single-sided ladder with one sign inverter.
+- **The sign bit on the reference gate made the common mode jump at the sign change.** Fix: the single-sided
+  ladder, which has no jump.
+- **Without hold capacitors the offset DAC cost 2.4 dB of CTLE peaking.** Its gates looked like 3.5 fF at 8 GHz
+  on the LA's input. Fix: 50 fF on each gate, which settles in about 10 ns.
+- **One chain-offset deck holding all 32 seeds took over 6 minutes.** One chain's gmin stepping stalled every
+  chain. Fix: one deck per seed.
+- **The LA's first stage found a dead operating point for one mismatch draw at ff_cold.** Seed 6 draws about +22 mV
+  on the 8-fin mirror that sets the PMOS loads; the NMOS tails then carry more than the loads and the first-stage
+  drains collapse, also from a power-up transient. Fix: the LA stage's first-drain loads take their gate from
+  their own drains (see Limiting amplifier), so no ratio copy faces the tails.
+
+## Logic
+
+- **A zero-error lock would fail at the eye's edge.** Each half-ones search stops where the weakest ones start to
+  flip, because a PRBS window holds slightly more ones than zeros, which leaves about 0.4 % of errors. Fix: lock
+  attempts, the centring after lock and its check pass with at most 1 error in 64 bits a slicer; from step 3 on,
+  windows must be error-free.
+- **The planned searches came to over 100 us.** Seven steps at 16 codes, with the code-0 delay rule and the
+  centring after lock, took 101 to 106 us. Fix: each side of the CTLE search reaches 128 codes in at most 6 steps of
+  2, and the code-0 rule runs in step 7 only; the worst case is 97.1 us.
+- **A test stand-in never saw the delay-centring and scan starts.** They were combinational on window-done and an
+  input, so a test sampling mid-cycle missed them. Fix: both start from their own states, a cycle later.
+- **Training time read 50 001 cycles at the limit.** The counter was compared at the limit, one cycle late. Fix:
+  compared at the limit less one.
+- **Icarus ran the logic at 2.7k cycles a second.** Bit loops in functions in the checker and window counter. Fix:
+  `$countones` with masks and a constant table of PRBS taps, six times faster.
+- **The CTLE search found no eye at ff_hot.** At 200 uApp the model put 1.55 mV rms of noise at the LA's input
+  against an eye 11.8 mV tall, so no code held a window free of errors over more than 2 offset codes, under the 4
+  that count as an eye, and training ended in status 7 in step 5. Cause: every window from step 3 on had to be
+  error-free, which reads the eye at an error ratio near 1e-4. Fix: a window counts as open with at most 8 errors a
+  slicer in 128 words (4 in 64), the 4e-3 contour; the same parameters then train in 38.1 us.
+- **A step's time-out could not be seen on a working lane.** A working lane never stalls a window. Fix: the
+  TIMEOUT register shortens one step's time-out by a shift, which the logic bench uses for every step.
+
+## Model
+
+- **Vector fitting gave 14 to 20 % errors on known functions.** The residues were solved without column scaling.
+  Fix: scaled columns; known functions are now recovered to 1e-13.
+- **The model's eye was 25 % above the transistors'.** The LA's second stage overshoots and rings in limiting, which
+  its small-signal response misses. Fix: its limiting dynamics are identified from a transient of the data path.
+- **The linearised statistical eye was 1.7 decades too pessimistic.** The LA squares up its own ISI. Fix: decide
+  at the LA's input, one LA group delay earlier.
+- **Clock start-up misplaced the word boundary.** Start-up is a count of lost bench clock periods (2 at tt, 3 at
+  ss_hot), not a time. Fix: modelled as that count.
+- **The LA's DC sweep aborted from -0.2 V.** A jump from the balanced point. Fix: sweep outward from zero each way.
+- **The logic bench's scan check read the model's start-up tail.** The check counted a fresh model's errors at the
+  scan's edges from its eighth word on, but the model's slowest fitted poles leave a tail of about 2 us after the
+  data starts: at tt the first 8 windows held twice the errors of the next 56, and the check read 75 errors in
+  16384 bits at an edge where the settled model gives about 20. Fix: the check's models run 16 windows before
+  they count, as the model inside the loop has long done by the time the scan runs.
+- **A cancelled training task would not stop.** The logic bench cancelled a training that waited on the first of
+  busy falling or a time-out, and cocotb 2.1 reported that the task continued running. Fix: the training waits by
+  counting clk500 cycles to its limit.
