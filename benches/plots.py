@@ -24,17 +24,17 @@ def finish(figure, run, output):
 
 
 def eye(run, output):
-    """Eye of the slicer input over the payload, folded on two UI around the best phase."""
+    """Eye of the slicer input over the payload, folded on two UI around the middle of its width."""
     path = os.path.join(run, "lane_waves.txt")
     if not os.path.isfile(path):
         sys.exit(f"plots: missing {path}")
     print(f"plots: reading {path}")
     data = np.loadtxt(path, ndmin=2)
     profile = np.loadtxt(os.path.join(run, "lane_eye.txt"), ndmin=2)
-    opening = profile[:, 1] - profile[:, 2]
-    best = profile[np.argmax(opening), 0]
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     import lane
+    # Centre the plot on the middle of the eye's width, as the lane measures it
+    centre_phase = lane.eye_figures(profile[:, 0], profile[:, 1], profile[:, 2])[3]
     time = data[:, 0]
     differential = (data[:, 1] - data[:, 3]) * 1e3
     figures_path = os.path.join(run, "lane_figures.json")
@@ -47,7 +47,7 @@ def eye(run, output):
     stop = lane.DATA_START + last * UI
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for bit in range(first, last):
-        centre = lane.DATA_START + bit * UI + best
+        centre = lane.DATA_START + bit * UI + centre_phase
         window = (time > centre - UI) & (time < centre + UI)
         if window.any() and start - UI < centre < stop + 12 * UI:
             axis.plot((time[window] - centre) / UI, differential[window], color="tab:blue", linewidth=0.4, alpha=0.5)

@@ -69,10 +69,13 @@ def table(values, verdicts):
     for row, locked in load_rows():
         name = row["name"]
         corners = row.get("corners", CORNERS)
+        # a row at conditions of its own has its figures under the corner and those conditions
+        conditions = " ".join(f"{key}={value:g}" for key, value in sorted(row.get("at", {}).items()))
         cells = []
         for corner in CORNERS:
-            if (name, corner) in values:
-                cells.append(f"{values[(name, corner)]:.4g}")
+            where = f"{corner} {conditions}" if conditions else corner
+            if (name, where) in values:
+                cells.append(f"{values[(name, where)]:.4g}")
             else:
                 cells.append("" if corner not in corners else "–")
         verdict = verdicts.get(name)
@@ -86,7 +89,7 @@ def table(values, verdicts):
             status = "met"
         else:
             status = f"{verdict['status']}: {verdict['text']}"
-        label = name if locked else f"{name} (own)"
+        label = name if locked else f"{name} (own{', at ' + conditions if conditions else ''})"
         bench = row["figure"].split(".")[0]
         lines.append(f"| {label} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {status} | `{bench}` |")
