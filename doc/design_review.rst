@@ -25,23 +25,28 @@ product must handle; minor means a budget is wrong but no row fails.
      - Zeros near 0.11, 1.2 and 5 GHz; at least 22 dB of peaking at code 15 at ss; TIA at least 8 GHz at ss; LA at
        least 20 dB.
      - ``ctle`` bench prints the code-15 response beside the detector's and their product; the lane's eye rows at
-       ss_cold and ss_hot. The model's flatness check is not built.
-     - Built except the model. At code 15 the CTLE peaks by 24.0 dB at ss_cold and 26.5 dB at ss_hot (``signoff sim ... ctle``); the lane's eye is 254.9 mV and 0.732 UI at ss_cold, 280.0 mV and 0.712 UI at ss_hot (``signoff sim ... lane``).
+       ss_cold and ss_hot; the model bench prints the response from the pad to the LA at the trained code
+       (``flatness_db``, within 3 dB from 0.1 to 8 GHz).
+     - Built. At code 15 the CTLE peaks by 25.6 dB at ss_cold and 23.4 dB at ss_hot; the lane's eye on trained codes
+       is 317.1 mV and 0.785 UI at ss_cold, 304.0 mV and 0.699 UI at ss_hot (CI); flatness 1.2 to 2.7 dB over the
+       corners (CI).
    * - R2
      - A mean-DAC search for half ones ends on the eye's upper edge.
      - critical
      - Half ones only as a coarse step; after lock, the midpoint of the upper and lower error edges.
      - The lane prints the eye's centre less zero as a share of its height (row ``lane_eye_centre``, within 10 %);
-       the cocotb training case is not built.
-     - Lane print built. 0.5 % at tt, 0.9 % at ss_cold, 1.9 % at ss_hot, 3.5 % at ff_cold and 7.2 % at ff_hot, at hand-set codes (``signoff sim ... lane``).
+       the logic bench trains at four data phases and judges each slicer's threshold against the model's eye.
+     - Built. On trained codes 1.2 % at tt, -0.3 % at ss_cold, -3.1 % at ss_hot, -1.8 % at ff_cold and -9.3 % at
+       ff_hot (CI); the logic bench's cases pass (CI).
    * - R3
      - The sampling phase and training's starting codes are uncontrolled; a quarter-UI error misses the eye at ss.
      - critical
      - The model takes the clock path's delay per code; training acquires lock over CTLE and delay codes and centres
        the phase last.
-     - The lane prints the sampling instant less the eye's centre (row ``lane_sampling_offset``, within 0.1 UI); the
-       cocotb phase cases are not built.
-     - Lane print built, at hand-set codes. +0.012 UI at tt, +0.010 at ss_cold, -0.016 at ss_hot, +0.014 at ff_cold and +0.008 at ff_hot (``signoff sim ... lane``).
+     - The lane prints the effective sampling instant less the eye's centre (row ``lane_sampling_offset``, within
+       0.1 UI); the logic bench trains at data phases of 0, 0.25, 0.5 and 0.75 UI.
+     - Built. On trained codes -0.018 UI at tt, -0.031 at ss_cold, -0.034 at ss_hot, -0.021 at ff_cold and -0.025
+       at ff_hot (CI); all four phases train within 0.1 UI (CI).
    * - R4
      - Both trees sample one path as it changes; E/O pairs swap and the checker never locks.
      - critical
@@ -54,34 +59,39 @@ product must handle; minor means a budget is wrong but no row fails.
      - The d_cosim bridges' default 1 ns delays read as latency.
      - major
      - Every bridge and d_cosim delay at 1 ps, printed with the latency.
-     - A small d_cosim deck with one register; the latency rows.
-     - Not built (logic and latency bench pending).
+     - ``tests/test_lane_cosim.py`` runs a small d_cosim deck with one register and holds its output within 5 ps of
+       the clock edge; the lane prints ``register_delay_ps`` and ``latency_ns`` (row ``latency``).
+     - Built. Latency 2.09 to 2.16 ns over the corners, the register's delay 2.5 to 4.5 ps (CI).
    * - R6
      - Spreading the detector ladder with rfac and cfac moves its loss out of 16.0 to 16.5 dB.
      - major
      - The ladder is the same at every corner; only the junction and pad capacitance scale with cfac.
      - ``detector`` bench at all five corners.
-     - Built. 16.27 dB, 7.52 dB/decade and 0.013 % at all five corners (``tests/test_detector.py``; the sign-off tool does not judge these rows yet, as the pending list says).
+     - Built. 16.27 dB, 7.52 dB/decade and 0.013 % at all five corners, judged by ``signoff run`` (see L1).
    * - R7
      - A jump of the delay code shortens a CK half-period until the dividers slip.
      - major
      - The delay line takes a thermometer code, one load a line, and the logic steps one line per clk500 cycle.
      - ``delaystep`` bench walks 31 to 32 and back and jumps 0 to 63 and back with the divider running (row
-       ``delay_walk_slips``); the cocotb slip case is not built.
-     - Bench built. No slip on the walk at any corner (CI); no slip on the jumps at tt, ss_cold and ff_hot (``signoff sim ... delaystep``).
+       ``delay_walk_slips``); the logic's ``delay_ctl`` test; the logic bench's case of a 2-bit word slip mid-training.
+     - Built. No slip on the walk at any corner (CI); no slip on the jumps at tt, ss_cold and ff_hot (``signoff sim
+       ... delaystep``); the slip case ends in lock lost or a retrained lane, never a silent success (``signoff sim
+       ... logic``).
    * - R8
      - Offsets ahead of the slicers exceed the mean DAC and trim ranges.
      - major
-     - Chain offsets within 25 uA sigma at the TIA input; 9-bit DAC over 0 to 450 uA; trims at the kept code.
-     - ``meandac`` bench (rows ``meandac_range``, ``meandac_lsb``, ``meandac_monotonic``); the chain-offset bench is
-       not built.
-     - DAC built. Full scale 516 to 580 uA, largest step 1.16 uA, least step 0.99 uA over the corners (``signoff sim ... meandac``).
+     - 9-bit DAC over 0 to 450 uA at the pad; the later stages' offsets cancelled after CTLE1 (L2, L9); trims at the
+       kept code.
+     - ``meandac`` bench (rows ``meandac_range``, ``meandac_lsb``, ``meandac_monotonic``); ``chainoffset`` bench
+       (row ``offset_coverage``); the slicers' mismatch bench is not built.
+     - DAC built. Full scale 516 to 580 uA (``signoff sim ... meandac``); chain offsets as L2.
    * - R9
      - A 7-bit trim cannot hold both range and step over the spread.
      - major
      - Signed 8 bits, step at most 2.5 mV, range beyond half the LA's swing plus 4 sigma.
      - ``slicer`` bench at every corner (rows ``slicer_trim_step``, ``slicer_trim_range``).
-     - Built. Largest step 1.57 to 1.96 mV; the least range margin is 0.54 mV, at ss_cold (``signoff sim ... slicer``).
+     - Built. Largest step 1.73 to 2.21 mV; the least range margin is 17.2 mV, at ss_cold, after the trim gain was
+       raised for the crossed corners (``signoff sim ... slicer``).
    * - R10
      - At 0.665 V the TIA output has no room between its cascode and CTLE1's pair.
      - major
@@ -92,17 +102,19 @@ product must handle; minor means a budget is wrong but no row fails.
      - The TIA cannot reach 1.2 uArms of input noise at its power.
      - minor
      - The noise is measured and reported; the stretch row keeps 1.5 uArms.
-     - ``tia`` bench prints the noise to 12 GHz at every corner; the model's two BER figures are not built.
-     - TIA print built. 1.78 to 2.39 uArms over the corners (``signoff sim ... tia``).
+     - ``tia`` bench prints the noise to 12 GHz at every corner; the model bench prints the BER at 100 uApp with
+       1.5 uArms and with the measured noise.
+     - Built. One half 1.52 to 2.39 uArms, the pair 2.28 to 3.43 uArms (``signoff sim ... tia``); the model's BER
+       estimate at 100 uApp is 10^-3.5 to 10^-8.9 at 1.5 uArms and 10^-2.2 to 10^-3.6 at the measured noise, an
+       estimate far from the 10^-12 stretch (CI).
    * - R12
      - CI time was never budgeted.
      - major
      - A CPU budget per bench; benches spread over the cores.
-     - The closing note of each change gives the wall time of CI and each bench's CPU minutes.
-     - Partly met. CI took 24 to 31 minutes on 8 cores against the 30-minute aim, with 180 to 230 CPU minutes of
-       benches, so a 2-core machine needs about 1.5 to 2 hours. Minutes a run in the last CI: lane 18.5 to 20.7 a
-       corner (about 17 alone, against the plan's 6), demux 16.9, clock 5.5 to 9.3, delaystep 2.7 to 3.1, slicer 1.1
-       to 1.5, headroom 0.3 to 0.8, ctle and meandac under 0.5.
+     - ``doc/cpu_time.md`` tables every bench's CPU minutes at each corner; the closing note of each change gives the
+       wall time of CI.
+     - Met. The last CI took 26.2 minutes on 8 cores against the 30-minute aim, and 177.1 CPU-minutes against 200,
+       so a 2-core machine needs about 90 minutes. The lane takes 68 of them (see L6).
    * - S1
      - A binary delay code stepping from 31 to 32 switches loads all along the chain while an edge is in flight, so
        the edge arrives up to 31 steps early.
@@ -114,23 +126,113 @@ product must handle; minor means a budget is wrong but no row fails.
      - When delay code 0 lies inside the eye, the left edge cannot be reached and centring errs by up to 0.2 UI.
      - major
      - When the left search reaches code 0, walk into the next eye and centre in the wider reachable span.
-     - Training at several data phases across one UI.
-     - Not built (training pending); the rule is in the training description.
+     - Training at several data phases across one UI (logic bench).
+     - Built. Phases 0, 0.25, 0.5 and 0.75 UI train within 0.1 UI of the eye's centre (CI).
    * - S3
      - Lock needs both slicers error-free before either is trimmed; opposite offsets leave no DAC code that works.
      - major
      - Trim each slicer coarsely from the ones density of its own bits between steps 1 and 2.
-     - Training with opposite slicer offsets near the trim's specified coverage.
-     - Not built (training pending); the rule is in the training description.
+     - Training with opposite slicer offsets near the trim's specified coverage (logic bench).
+     - Built. The case trains (CI).
    * - S4
      - CTLE codes are compared at the phase that first locked, where more group delay closes a code's eye.
      - major
      - Centre the delay straight after lock, and again after the CTLE code is chosen.
-     - The chosen code's centred eye against the best at several data phases.
-     - Not built (training pending); the rule is in the training description.
+     - The chosen code's centred eye against the best at several data phases (logic bench).
+     - Built. Every phase keeps a code within tolerance of the best (CI).
    * - S5
      - The checker seeds itself with zeros from a dead input and reports it error-free.
      - major
      - Reject an all-zero seed and stay unlocked with a failing status.
-     - Loss of light before the last check and before a restart of the checker.
-     - Not built (logic pending); the rule is in the training description.
+     - Loss of light before the last check and before a restart of the checker (logic bench); the checker's test.
+     - Built. Both cases end in no signal or lock lost, never success (CI).
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as a design review, and the plan for the logic, the model and the rest was read
+again beside it. Findings L1 to L10 come from those readings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 22 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Built, latest result
+   * - L1
+     - ``signoff`` refused the detector rows because their deck uses no supply, and asked for a reason in the row.
+     - minor
+     - The locked limits carry that reason; the ``tool:`` rows and the stand-in test are gone.
+     - The three detector rows in ``signoff run``.
+     - Built. 16.27 dB, 7.52 dB/decade and 0.013 % at all five corners (CI).
+   * - L2
+     - The chain's offset was never measured, and the mean DAC at the pad cancels one sign only.
+     - critical
+     - An 8-bit offset DAC at the LA's input cancels the offsets after CTLE1, set at each CTLE code with an
+       autozero switch across CTLE2's inputs; the mean DAC carries only the mean and the TIA's offset.
+     - ``chainoffset`` bench, seeds 1 to 32 with ``delvtrand`` at 25 mV / sqrt(nfin), CTLE codes 0, 8 and 15, at
+       every corner (row ``offset_coverage``); the logic bench's chain offsets of 3 sigma of each sign at the LA's
+       input.
+     - Built. Least margin of the DAC's reach over seeds and codes 29.6 mV at tt, 25.7 at ss_cold, 39.7 at ss_hot,
+       17.5 at ff_cold and 26.6 at ff_hot (CI); both chain-offset cases train
+       (CI).
+   * - L3
+     - The lane took 14 to 20 CPU-minutes a corner and the demux bench 17 at tt.
+     - major
+     - The lane's preamble starts at the mean photocurrent and holds 32 bits, the run stops one word after the last
+       payload word, and the solver is KLU; the demux bench walks its timing probes in one run.
+     - ``make lane-step`` compares a 1.25 ps step with 1 ps at every corner; ``doc/cpu_time.md`` tables every
+       bench's CPU minutes.
+     - Partly met. The 1.25 ps step moved the sampling offset by 2.2 % of its scale at ff_cold and ff_hot, so the
+       lane runs at 1 ps (``make lane-step``). See L6 for the lane's time; the demux bench takes 5.5 CPU-minutes.
+   * - L4
+     - Each corner's delay and mean DAC codes were read off that corner's own lane run.
+     - critical
+     - The lane runs on the codes that the RTL found on the model in the same run; no code is set by hand.
+     - The lane prints its trained codes and ``train_time_us``; a training that fails leaves the lane no codes and
+       fails it.
+     - Built. Trained codes at every corner, for example CTLE 6, mean DAC 158 and delay 42 at tt (CI).
+   * - L5
+     - The TIA reaches 7.5 GHz at ss_hot with a 300 uA mean against 8 GHz, and has 1.78 to 2.39 uArms of noise
+       against the 1.5 that the stretch row assumes.
+     - minor
+     - The model takes the measured responses and noise; the README shows both figures.
+     - The model bench prints the BER at both noise figures and the TIA's measured noise.
+     - Built. The bandwidth miss at 300 uA is listed in the pending list; the model's figures are as R11.
+   * - L6
+     - The lane cannot run in 6 CPU-minutes once training and the register are in it.
+     - major
+     - A budget of 8 CPU-minutes a corner with the block measurements and training; the payload ends on a word
+       boundary; the model takes the clock path at a few codes.
+     - ``doc/cpu_time.md``.
+     - Not met. The lane took 12.9 to 14.2 CPU-minutes a corner in the last CI (6.97 at tt alone); the attempts
+       are in the failure notes and the miss is in the pending list.
+   * - L7
+     - The CI budget was summed without the benches that already run.
+     - major
+     - A table of every bench's CPU minutes at each corner, kept with each change; the whole at or under 200.
+     - ``doc/cpu_time.md``.
+     - Met. The last CI took 26.2 minutes on 8 cores and 177.1 CPU-minutes in all (``doc/cpu_time.md``).
+   * - L8
+     - A misplaced CTLE zero moves no model row.
+     - major
+     - A training that ends in a failing status gives no training time, and the model bench fails.
+     - ``tests/test_training.py``: a failing status has no training time and the bench exits with it.
+     - Built. Every corner trains, in 38.1 to 48.3 us (CI). The planted fault is not built.
+   * - L9
+     - A calibration at the pad cannot cancel the chain's offset inside the TIA's range.
+     - critical
+     - As L2: the later stages' offsets are cancelled after CTLE1, so no TIA half leaves 0 to 400 uA.
+     - As L2; the ``headroom`` bench holds the TIA from 0 to 400 uA.
+     - Built, as L2.
+   * - L10
+     - The CTLE search would compare codes with the offset centred for another code.
+     - major
+     - The model holds each stage's offset where it arises, and the CTLE search runs its edge search over the
+       offset DAC at each code, so each code is compared at its own centre.
+     - The logic bench's chain-offset cases judge the kept code's centred eye against the best code's.
+     - Built. Both cases keep a code within tolerance of the best (CI).

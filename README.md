@@ -3,10 +3,16 @@
 Kauri is a 16 Gb/s NRZ receiver slice for the electrical side of a short-reach 850 nm optical module, designed
 pre-layout on ASAP7 low-threshold FinFETs at 0.7 V ±5 % and 0 to 85 °C. Detector photocurrent enters at the pad; a
 transimpedance amplifier, a three-stage CTLE with staggered zeros and a two-stage limiting amplifier drive two
-StrongARM slicers at half rate, and two TSPC 1:8 trees deliver a 16-bit word at 1 GHz to the logic, which will build
-the 32-bit word at 500 MHz, check PRBS7 and PRBS15, train the codes and scan the eye. This release holds the whole
-data path as first-cut transistors, carrying PRBS7 through the detector model error-free at every corner; the logic,
-the model and training are not built yet.
+StrongARM slicers at half rate, and two TSPC 1:8 trees deliver a 16-bit word at 1 GHz to the logic, which builds the
+32-bit word at 500 MHz, checks PRBS7 and PRBS15, trains the codes and scans the eye. An 8-bit offset DAC at the
+LA's input, set while an autozero switch shorts CTLE2's inputs, cancels the offsets of every stage after CTLE1 at
+the CTLE code in use, so the mean DAC at the pad carries only the mean photocurrent and the TIA's own offset.
+
+The lane trains itself. Each lane run measures the blocks at its corner, fits the bit-by-bit model to them, trains
+the SystemVerilog logic against that model in cocotb, and then runs the transistor lane on exactly the codes that the
+logic found, through the logic's own 2:1 stage and 500 MHz register in ngspice's `d_cosim`. No code is set by hand.
+The wireload lane, the mismatch bench for the slicer offsets, the logic's OpenROAD flow, the `make scan` plot and the
+planted faults are not built yet; `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -31,8 +37,10 @@ take junction areas and perimeters, so every device carries them. The parents `c
 |---|---|---|
 | TIA half (two; half B carries the 630 fF replica) | `analog/tia_half.sp` | `in out vb1 vb2 vdd vss`, parameter `creplica` |
 | mean-current DAC, 9 bits | `analog/meandac.sp` | `out code8 … code0 ibias vdd vss` |
-| bias from one 20 µA reference | `analog/bias.sp` | `iref vb1 vb2 ibctle1 ibctle2 ibctle3 ibla1 ibla2 ibdac vdd vss` |
+| bias from one 20 µA reference | `analog/bias.sp` | `iref vb1 vb2 ibctle1 ibctle2 ibctle3 ibla1 ibla2 ibdac iboffset vdd vss` |
 | CTLE stage (three in `ctle.sp`, one code) | `analog/ctle_stage.sp` | `inp inn outp outn c3 c2 c1 c0 vdd vss ibias` |
+| autozero switch across CTLE2's inputs (in `ctle.sp`) | `analog/autozero.sp` | `inp inn enable vdd vss` |
+| offset DAC at the LA's input, signed 8 bits (in `la.sp`) | `analog/offsetdac.sp` | `outp outn code7 … code0 ibias vdd vss` |
 | Cherry-Hooper LA stage (two in `la.sp`) | `analog/la_stage.sp` | `inp inn outp outn vdd vss ibias` |
 | StrongARM slicer with SR latch and signed 8-bit trim | `analog/slicer.sp` | `inp inn clk q qb trim7 … trim0 vdd vss` |
 | TSPC flip-flop (retime of path E) | `analog/tspc_dff.sp` | `d clk q vdd vss` |
@@ -40,109 +48,166 @@ take junction areas and perimeters, so every device carries them. The parents `c
 | TSPC divider with reset (four) | `analog/tspc_div2.sp` | `clk rst q qb vdd vss` |
 | clock buffer | `analog/clkbuf.sp` | `ckinp ckinn ckp ckn vdd vss` |
 | differential switched-load delay line | `analog/delayline.sp` (written by `analog/generate_delayline.py`) | `inp inn outp outn dly1 … dly63 vdd vss` |
-| lane | `analog/rx_lane.sp` | `vdd vss pad clkinp clkinn iref rst`, codes, `d15 … d0 clk1g clk500` |
+| lane | `analog/rx_lane.sp` | `vdd vss pad clkinp clkinn iref rst`, codes (CTLE, mean DAC, trims, offset, autozero, delay lines), `d15 … d0 clk1g clk500` |
 
 Three ports differ from the plan. The delay line takes a thermometer code of 63 lines instead of `dly[5:0]`, so that
-each step of the code switches exactly one load; the logic will decode its 6-bit code into these lines and move it
+each step of the code switches exactly one load; the logic decodes its 6-bit code into these lines and moves it
 one step per clk500 cycle. The mean DAC takes its bias current from the bias block on `ibias`. The TIA has no PMOS
 cascode, so that it keeps its headroom at 0.665 V.
 
+## Logic
+
+The logic in `rtl/` is synthesisable SystemVerilog under the top `rx_logic`, one module a file. It runs on clk500,
+with its 2:1 stage `rx_deser2` on clk1g.
+
+| module | file | what it does |
+|---|---|---|
+| 2:1 deserialiser | `rtl/rx_deser2.sv` | two 16-bit words at 1 GHz to the 32-bit word registered at 500 MHz |
+| PRBS checker | `rtl/prbs_chk.sv` | PRBS7 or PRBS15, 32 bits a cycle, self-seeding, saturating error counts per slicer |
+| window counter | `rtl/win_count.sv` | windows of 128 or 64 words after 16 of settling: errors and ones of each slicer |
+| offset calibration | `rtl/offset_cal.sv` | offset DAC with autozero, coarse and fine mean DAC, coarse and fine trims |
+| CTLE search | `rtl/ctle_search.sv` | upper and lower offset edges at every code, keeps the widest at its own centre |
+| delay search | `rtl/delay_search.sv` | lock attempts and delay centring, with the rule for delay code 0 |
+| delay control | `rtl/delay_ctl.sv` | 6-bit code to 63 thermometer lines, one line a clk500 cycle |
+| scan sequencer | `rtl/scan_seq.sv` | bathtub and trim edges at every delay code |
+| control | `rtl/rx_ctrl.sv` | the training sequence, a time-out on every step, a status that names the failing step |
+| registers | `rtl/rx_regs.sv` | APB3 registers, codes with override bits, status, counters, scan results |
+
+The registers are in `doc/registers.rst` and the training sequence, its rules and its worst-case time in
+`doc/training.rst`.
+
 ## Results
 
-Every figure below comes from the schematic, simulated by `signoff run signoff/kauri.toml` (the second half of
-`make test`) in CI on 2026-12-21, at the lane's hand-set codes; no figure comes from a model. A blank cell is a
-corner the row does not hold at, and a dash is a figure not measured yet. "(own)" marks the project's own rows,
-added from the design review. You can run one bench at one corner with
-`signoff sim signoff/kauri.toml BENCH --corner CORNER`. `doc/results_table.py` writes the table from the figures and
-verdicts that the last `signoff run` left in `build/signoff/kauri`. The lane compares 127 bits of PRBS7 after a 64-bit
-preamble at each corner, with no noise, jitter or mismatch, so its error count shows that the lane carries data,
-not a low error rate.
+Every figure in the table below comes from the schematic, simulated by `signoff run signoff/kauri.toml` (the
+second half of `make test`) in CI on 2026-12-21, except `training_time` and `ber_at_100uapp`, which come from the
+lane model fitted to the schematic's block benches in the same run. The lane runs on the codes that the logic
+trained on that model at each corner. A blank cell is a corner the row does not hold at, and a dash is a figure
+not measured yet. "(own)" marks the project's own rows, added from the design reviews and the crossed corners. You
+can run one bench at one corner with `signoff sim signoff/kauri.toml BENCH --corner CORNER`. `doc/results_table.py`
+writes the table from the figures and verdicts that the last `signoff run` left in `build/signoff/kauri`. The lane
+compares 127 bits of PRBS7 after a 32- to 63-bit preamble at each corner, with no noise, jitter or mismatch, so its
+error count shows that the lane carries data, not a low error rate.
 
 <!-- results: written by doc/results_table.py -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status | bench |
 |---|---|---|---|---|---|---|---|---|---|
-| detector_loss_8g | ≥ 16 and ≤ 16.5 | dB | – | – | – | – | – | pending: tool: the detector model is a passive channel with no supply, so its deck never uses {vdd}, and the tool asks for a reason that the locked row cannot carry; tests/test_detector.py runs the deck at every corner: 16.27 dB at all five | `detector` |
-| detector_slope | ≥ 5 and ≤ 10 | dB/decade | – | – | – | – | – | pending: tool: as detector_loss_8g; tests/test_detector.py gives 7.52 dB/decade at all five corners | `detector` |
-| detector_pulse_vs_fft | ≤ 5 | % | – | – | – | – | – | pending: tool: as detector_loss_8g; tests/test_detector.py gives 0.013 % at all five corners | `detector` |
+| detector_loss_8g | ≥ 16 and ≤ 16.5 | dB | 16.27 | 16.27 | 16.27 | 16.27 | 16.27 | met | `detector` |
+| detector_slope | ≥ 5 and ≤ 10 | dB/decade | 7.52 | 7.52 | 7.52 | 7.52 | 7.52 | met | `detector` |
+| detector_pulse_vs_fft | ≤ 5 | % | 0.013 | 0.013 | 0.013 | 0.013 | 0.013 | met | `detector` |
 | prbs7_errors | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | met | `lane` |
 | prbs7_errors_typical | ≤ 0 | bits | 0 |  |  |  |  | met | `lane` |
 | prbs7_bits | ≥ 127 | bits | 127 | 127 | 127 | 127 | 127 | met | `lane` |
-| eye_height | ≥ 50 | mVppd |  | 254.9 | 279.9 |  |  | met | `lane` |
-| eye_width | ≥ 0.5 | UI |  | 0.732 | 0.712 |  |  | met | `lane` |
-| latency | ≤ 6 | ns | – | – | – | – | – | pending: the logic (2:1 capture, 500 MHz register) and its d_cosim bridge are not built yet | `lane` |
-| energy | ≤ 1.2 | pJ/bit | 0.3026 |  |  |  |  | met | `lane` |
-| model_agreement | ≤ 20 | % | – | – | – | – | – | pending: the bit-by-bit model is not built yet | `lane` |
+| eye_height | ≥ 50 | mVppd |  | 317.1 | 304 |  |  | met | `lane` |
+| eye_width | ≥ 0.5 | UI |  | 0.7845 | 0.6989 |  |  | met | `lane` |
+| latency | ≤ 6 | ns | 2.121 | 2.152 | 2.163 | 2.086 | 2.094 | met | `lane` |
+| energy | ≤ 1.2 | pJ/bit | 0.2929 |  |  |  |  | met | `lane` |
+| model_agreement | ≤ 20 | % | 3.144 | 5.156 | 4.672 | 3.741 | 2.98 | met | `lane` |
 | wireload_prbs7_errors | ≤ 0 | bits | – | – | – | – | – | pending: the wireload lane (every wire load doubled) is not built yet | `wireload` |
 | wireload_prbs7_bits | ≥ 127 | bits | – | – | – | – | – | pending: the wireload lane is not built yet | `wireload` |
 | wireload_eye_height | ≥ 50 | mVppd |  | – | – |  |  | pending: the wireload lane is not built yet | `wireload` |
 | wireload_eye_width | ≥ 0.5 | UI |  | – | – |  |  | pending: the wireload lane is not built yet | `wireload` |
-| wireload_latency | ≤ 6 | ns | – | – | – | – | – | pending: the wireload lane and the logic are not built yet | `wireload` |
+| wireload_latency | ≤ 6 | ns | – | – | – | – | – | pending: the wireload lane is not built yet | `wireload` |
 | wireload_energy | ≤ 1.2 | pJ/bit | – |  |  |  |  | pending: the wireload lane is not built yet | `wireload` |
-| ctle_peaking_low | ≤ 3 | dB |  | 1.524 | 1.178 |  |  | met | `ctle` |
-| ctle_peaking_high | ≥ 15 | dB |  | 26.46 | 24.02 |  |  | met | `ctle` |
+| ctle_peaking_low | ≤ 3 | dB |  | 0.9042 | 0.6548 |  |  | met | `ctle` |
+| ctle_peaking_high | ≥ 15 | dB |  | 25.63 | 23.37 |  |  | met | `ctle` |
 | meandac_full_scale | ≥ 300 | uA | 541.6 | 515.9 | 529.9 | 564.6 | 579.9 | met | `meandac` |
 | offset_after_trim | ≤ 12 | mV | – | – | – | – | – | pending: the mismatch bench (seeds 1 to 32 with delvtrand and a trim search) is not built yet | `offset` |
 | offset_before_trim | reported | mV | – | – | – | – | – | reported (stretch) | `offset` |
 | offset_seeds | ≥ 32 | seeds | – | – | – | – | – | pending: the mismatch bench is not built yet | `offset` |
-| training_time | ≤ 100 | us | – | – | – | – | – | pending: the training logic and the model are not built yet | `model` |
-| ber_at_100uapp | ≥ 12 | -log10(BER) | – | – | – | – | – | reported (stretch) | `model` |
-| logic_failures | ≤ 0 | tests | – |  |  |  |  | pending: the logic and its self-checking cocotb bench are not built yet | `logic` |
-| logic_tests | ≥ 10 | tests | – |  |  |  |  | pending: the logic's bench is not built yet | `logic` |
-| logic_reset_unknowns | ≤ 0 | outputs | – |  |  |  |  | pending: the logic's reset test in Icarus is not built yet | `logic` |
+| training_time | ≤ 100 | us | 45.1 | 48.31 | 45.93 | 40.71 | 38.11 | met | `model` |
+| ber_at_100uapp | ≥ 12 | -log10(BER) | 5.173 | 7.697 | 8.856 | 4.602 | 3.499 | reported (stretch) | `model` |
+| logic_failures | ≤ 0 | tests | 0 |  |  |  |  | met | `logic` |
+| logic_tests | ≥ 10 | tests | 25 |  |  |  |  | met | `logic` |
+| logic_reset_unknowns | ≤ 0 | outputs | 0 |  |  |  |  | met | `logic` |
 | flow_setup_slack | ≥ 0 | ns | – |  |  |  |  | pending: the logic's OpenROAD flow script is not built yet | `flow` |
 | flow_hold_slack | ≥ 0 | ns | – |  |  |  |  | pending: the flow script is not built yet | `flow` |
 | flow_drc | ≤ 0 | violations | – |  |  |  |  | pending: the flow script is not built yet | `flow` |
 | flow_derate | ≥ 5 | % | – |  |  |  |  | pending: the flow script and its constraints are not built yet | `flow` |
 | flow_clk500_period | ≤ 2 | ns | – |  |  |  |  | pending: the flow's constraints are not built yet | `flow` |
 | flow_clk1g_period | ≤ 1 | ns | – |  |  |  |  | pending: the flow's constraints are not built yet | `flow` |
-| demux_setup_margin (own) | ≥ 15 | ps | 28.46 |  |  |  |  | met | `demux` |
-| demux_hold_margin (own) | ≥ 15 | ps | 40.1 |  |  |  |  | met | `demux` |
+| demux_setup_margin (own) | ≥ 15 | ps | 28.45 |  |  |  |  | met | `demux` |
+| demux_hold_margin (own) | ≥ 15 | ps | 40.22 |  |  |  |  | met | `demux` |
 | delay_range (own) | ≥ 94 | ps | 119.4 | 121.1 | 140.5 | 112.6 | 128.3 | met | `clock` |
 | delay_step (own) | ≤ 5 | ps | 1.933 | 1.966 | 2.303 | 1.825 | 2.079 | met | `clock` |
 | delay_monotonic (own) | ≥ 0.1 | ps | 1.827 | 1.863 | 2.152 | 1.722 | 1.95 | met | `clock` |
 | delay_walk_slips (own) | ≤ 0 | slips | 0 | 0 | 0 | 0 | 0 | met | `delaystep` |
-| tia_ctle1_headroom (own) | ≥ 0 | mV | 53.37 | 61.9 | 39.59 | 45.04 | 37.11 | met | `headroom` |
+| tia_ctle1_headroom (own) | ≥ 0 | mV | 53.37 | 61.9 | 39.59 | 45.07 | 37.11 | met | `headroom` |
 | meandac_range (own) | ≥ 450 | uA | 541.6 | 515.9 | 529.9 | 564.6 | 579.9 | met | `meandac` |
-| meandac_lsb (own) | ≤ 1.5 | uA | 1.075 | 1.023 | 1.054 | 1.121 | 1.155 | met | `meandac` |
+| meandac_lsb (own) | ≤ 1.5 | uA | 1.075 | 1.034 | 1.054 | 1.121 | 1.155 | met | `meandac` |
 | meandac_monotonic (own) | ≥ 0.01 | uA | 1.039 | 0.9903 | 1.01 | 1.084 | 1.105 | met | `meandac` |
-| slicer_trim_step (own) | ≤ 2.5 | mV | 1.817 | 1.603 | 1.613 | 2.028 | 1.982 | met | `slicer` |
-| slicer_trim_range (own) | ≥ 0 | mV | 24.57 | 0.5431 | 1.856 | 50.14 | 47.39 | met | `slicer` |
-| slicer_resolution (own) | ≤ 45 | ps | 26.99 | 36.35 | 36.14 | 20.67 | 20.9 | met | `slicer` |
-| lane_sampling_offset (own) | ≥ -0.1 and ≤ 0.1 | UI | 0.01226 | 0.009674 | -0.01559 | 0.01353 | 0.008423 | met | `lane` |
-| lane_eye_centre (own) | ≥ -10 and ≤ 10 | % | 0.548 | 0.8928 | 1.887 | 3.464 | 7.22 | met | `lane` |
+| slicer_trim_step (own) | ≤ 2.5 | mV | 1.953 | 1.734 | 1.745 | 2.214 | 2.189 | met | `slicer` |
+| slicer_trim_range (own) | ≥ 0 | mV | 43.73 | 17.23 | 18.64 | 71.82 | 68.64 | met | `slicer` |
+| slicer_resolution (own) | ≤ 45 | ps | 27.01 | 36.33 | 36.14 | 20.65 | 20.89 | met | `slicer` |
+| lane_sampling_offset (own) | ≥ -0.1 and ≤ 0.1 | UI | -0.01837 | -0.03127 | -0.03414 | -0.02067 | -0.02483 | met | `lane` |
+| lane_eye_centre (own) | ≥ -10 and ≤ 10 | % | 1.247 | -0.3424 | -3.077 | -1.815 | -9.311 | met | `lane` |
+| offset_coverage (own) | ≥ 0 | mV | 29.59 | 25.74 | 39.74 | 17.51 | 26.59 | met | `chainoffset` |
+| slicer_trim_range_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 0 | mV |  | 10.2 | 12.64 |  |  | met | `slicer` |
+| slicer_trim_range_low_supply (own, at vdd=0.665) | ≥ 0 | mV |  |  |  |  | 15.98 | met | `slicer` |
+| la_gain_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 20 | dB |  | 26.59 | 22.53 |  |  | met | `la` |
+| la_swing_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 250 and ≤ 400 | mVppd |  | 334.9 | 276.8 |  |  | met | `la` |
+| la_swing_high_passives (own, at cfac=1.2 rfac=1.2) | ≥ 250 and ≤ 400 | mVppd |  |  |  |  | 345.2 | met | `la` |
 <!-- end of results -->
 
-The eye at the slicer inputs at tt, drawn by `make lane` from `signoff sim` of the same netlist (its figures equal
-those of CI's run), and the detector model's response, drawn by `make detector`:
+The eye at the slicer inputs at tt on the trained codes, drawn by `benches/plots.py` from CI's lane run (`make lane`
+draws the same from its own run), and the detector model's response, drawn by `make detector`:
 
 ![Eye at the slicer inputs at tt](doc/plots/eye_tt.png)
 ![Detector model response](doc/plots/detector_tt.png)
 
-The plan's first-cut budgets, against the schematic at tt unless named:
+The plan's block budgets that no row holds, against the schematic:
 
-| block | budget | first cut |
+| block | budget | design |
 |---|---|---|
-| TIA | at least 8 GHz at ss | 9.4 GHz at ss_cold and 8.2 GHz at ss_hot at 150 uA mean, but 7.5 GHz at ss_hot at 300 uA mean |
-| TIA | 60 to 80 mVppd at 200 uApp | 56 mVppd at tt |
-| TIA | input noise to 12 GHz, reported | 1.78 to 2.39 uArms over the corners, against the stretch figure of 1.5 |
-| offsets of TIA, CTLE and LA at the TIA input | within 25 uA sigma | not measured; a hand estimate from the pair sizes gives about 110 uA for the CTLE at code 15 and 135 uA for the LA |
+| TIA | at least 8 GHz at ss | 9.4 GHz at ss_cold and 8.2 GHz at ss_hot at a 150 uA mean, but 7.5 GHz at ss_hot at a 300 uA mean (pending) |
+| TIA | input noise to 12 GHz, reported | one half 1.52 to 2.39 uArms, the pair 2.28 to 3.43 uArms over the corners, against the stretch row's 1.5 |
+| TIA | at most 1.0 mW a half | 0.88 to 0.98 mW at ss and tt, 1.07 to 1.12 mW at ff (pending) |
+| offsets that the mean DAC at the pad cancels | within 25 uA sigma | the TIA's own, 5.6 to 9.4 uA sigma; the stages after CTLE1 (137 to 208 uA sigma at the pad at CTLE code 15) are cancelled at the LA's input, with the margins of `offset_coverage` |
+| CTLE | at least +10 dB at 8 GHz at ss | met at the locked corners; 9.55 dB at ss_hot with low passives (pending) |
 
 The TIA figures come from the `tia` bench, which no row uses, so `signoff run` does not run it; run it with
-`signoff sim signoff/kauri.toml tia --corner CORNER`. The other blocks meet their power budgets: the CTLE takes 0.41
-to 0.75 mW for three stages, the LA 0.72 mW a stage at tt, each slicer under 0.05 mW, and the whole lane 0.25 to
-0.38 pJ/bit over the corners.
+`signoff sim signoff/kauri.toml tia --corner CORNER`. The model takes the TIA's measured response at both means and
+its measured noise. The chain's offsets come from the `chainoffset` bench.
 
+### Lane model
+
+The model bench fits the bit-by-bit model to the block benches at each corner and trains the logic on it. Its
+figures below come from that model in CI's run of 2026-12-21, not from transistors; its BER is an estimate from the statistical eye with the
+noise named and 1 ps rms of clock jitter, not a count of errors.
+
+| figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| training time | us | 45.1 | 48.31 | 45.93 | 40.71 | 38.11 |
+| trained CTLE code | | 6 | 8 | 9 | 8 | 8 |
+| trained mean DAC code | | 158 | 169 | 164 | 155 | 153 |
+| trained offset DAC code | | 4 | 5 | 3 | 3 | 3 |
+| trained trims E and O | | 0, 0 | 0, 0 | 9, 6 | 3, 8 | 11, 9 |
+| trained delay code | | 42 | 42 | 26 | 36 | 25 |
+| eye height at the slicer inputs, no noise | mVppd | 327.8 | 300.8 | 317.9 | 343.5 | 177.6 |
+| flatness from the pad to the LA, 0.1 to 8 GHz | dB | 2.11 | 1.17 | 1.59 | 2.03 | 2.74 |
+| TIA pair's input noise, as the model measures it | uArms | 2.58 | 2.75 | 3.44 | 2.22 | 2.69 |
+| BER estimate at 100 uApp, 1.5 uArms white to 12 GHz | log10 | -5.2 | -7.7 | -8.9 | -4.6 | -3.5 |
+| BER estimate at 100 uApp, the TIA's measured noise | log10 | -3.0 | -3.6 | -3.1 | -2.8 | -2.2 |
+
+The BER estimates miss the stretch row's 1e-12 by far. The CTLE code that training keeps maximises the eye's 4e-3
+contour at 200 uApp; at 100 uApp the statistical eye at the slicers is small against the noise, most at ff_hot,
+where the LA's input sees an eye of about 12 mV at 200 uApp.
 
 ## Commands
 
-You need ngspice 45 with the ASAP7 models in `/opt/pdk/asap7`, Python 3 with `venv`, GNU make and `signoff`, the
-project's sign-off tool. The Makefile builds its Python environment in `.venv` from `requirements.txt`.
+You need ngspice 45 with the ASAP7 models in `/opt/pdk/asap7`, Icarus Verilog 13, Verilator, Yosys with
+`read_slang`, Python 3 with `venv`, GNU make and `signoff`, the project's sign-off tool. The Makefile builds its
+Python environment in `.venv` from `requirements.txt`. On a fresh machine `make lane` and `make test` do all the
+set-up.
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the transistor lane at tt, prints its figures and draws `doc/plots/eye_tt.png` |
+| `make lane` | measures the blocks at tt, fits the model, trains the logic on it, runs the transistor lane on the trained codes and draws `doc/plots/eye_tt.png` |
 | `make test` | runs the pytest suite, then `signoff run signoff/kauri.toml` over every bench and corner |
+| `make train` | runs the model bench at tt and draws the training's codes and window errors in `doc/plots/training_tt.png` |
 | `make detector` | runs the detector model at tt and draws `doc/plots/detector_tt.png` |
+| `make crossed` | runs each block's shortest bench at the six crossed corners, outside CI, into `doc/crossed_corners.md` |
+| `make lane-step` | runs the lane at its own step and at 1 ps on the same codes at every corner, outside CI, into `doc/lane_step.md` |
+| `make model-check FOLDER=DIR` | measures, fits and runs the model at the corner of a signoff run folder, against its lane if it holds one |
 | `signoff sim signoff/kauri.toml BENCH --corner tt` | runs one bench at one corner |
 
 `signoff` reads `signoff/kauri.toml`, which includes the locked limits in `signoff/kauri.limits.toml`, simulates
@@ -156,7 +221,11 @@ and reason, and SIGNOFF FAIL means a row fails that is not listed there.
 
 | document | contents |
 |---|---|
-| `doc/design_review.rst` | the findings of the plan's reviews, with their fixes and the runs that cover them |
-| `doc/training.rst` | the rules that the training logic must keep, and the cases its bench must hold |
+| `doc/registers.rst` | the logic's register map |
+| `doc/training.rst` | the training sequence, its rules, its worst-case time, the margin scan and the logic's tests |
+| `doc/design_review.rst` | the findings of the reviews, with their fixes and the runs that cover them |
+| `doc/crossed_corners.md` | each block's shortest bench at the crossed corners |
+| `doc/lane_step.md` | the lane at its own time step against 1 ps, at every corner |
+| `doc/cpu_time.md` | the CPU minutes of every bench at each corner, against CI's budget |
 | `doc/failures.md` | each design failure met so far, with its cause and fix |
 | `signoff/pending` | every row not met yet, and every part of the specification not built yet |

@@ -70,8 +70,8 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
   photocurrent holds its mean until the data start; 47 bits from the mean gave the eye of 79 and 143 bits to four
   digits, and the preamble is 32 to 63 bits.
 - **The lane misses its budget of 8 CPU-minutes a corner on a loaded machine.** A run at tt alone took 6.97
-  CPU-minutes with its block measurements, fit and training, but 13.6 to 15.6 while about ten simulations shared
-  the 8-core machine. Attempts: a 2 ps step and a 1.25 ps step (both moved figures past the 2 % rule), KLU (23 %
+  CPU-minutes with its block measurements, fit and training, but the last CI's runs took 12.9 to 14.2 while the
+  8-core machine ran eight simulations at once. Attempts: a 2 ps step and a 1.25 ps step (both moved figures past the 2 % rule), KLU (23 %
   less), and the 32-bit preamble from the mean (16 % less). It stays in the pending list.
 
 ## Demultiplexer
