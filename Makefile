@@ -4,6 +4,11 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/kauri.toml
 RUNS := build/signoff/kauri.sim
 
+# One thread a process: the sign-off runs benches on every core at once, and a BLAS that spreads each small fit over
+# all of them spins through several times the CPU time of one thread
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
 .PHONY: lane test detector plots
 
 # Set up the Python environment
@@ -33,6 +38,13 @@ test: .venv/ready
 .PHONY: crossed
 crossed: .venv/ready
 	$(PYTHON) benches/crossed.py
+
+# Run the lane and the block benches at one and two times the wire load, outside CI, and write doc/wireload.md
+WIRELOAD_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+WIRELOAD_JOBS ?= 4
+.PHONY: wireload
+wireload: .venv/ready
+	$(PYTHON) benches/wireload.py --jobs $(WIRELOAD_JOBS) --corners $(WIRELOAD_CORNERS)
 
 # Compare the lane at its own time step with a 1 ps step, on the same codes, into doc/lane_step.md
 LANE_STEP_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot

@@ -5,7 +5,8 @@ Clock path over the delay code
 .include ../analog/delayline.sp
 
 .param vdd=0.70 rfac=1.0 cfac=1.0
-.param cw={0.15f*cfac}
+.param wireload=1
+.param cw={0.15f*cfac*wireload}
 .param high={vdd/2+0.15} low={vdd/2-0.15}
 
 * Walk timing

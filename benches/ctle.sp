@@ -8,7 +8,8 @@ CTLE bench
 .include analog/offsetdac.sp
 .include benches/detector.sp
 
-.param cw={0.15f*cfac}
+.param wireload=1
+.param cw={0.15f*cfac*wireload}
 
 * split the code into bits
 .param code=15

@@ -6,7 +6,8 @@ Clock path with dividers under delay code changes
 .include ../analog/tspc_div2.sp
 
 .param vdd=0.70 rfac=1.0 cfac=1.0
-.param cw={0.15f*cfac}
+.param wireload=1
+.param cw={0.15f*cfac*wireload}
 .param high={vdd/2+0.15} low={vdd/2-0.15}
 
 * Code line driver, as the logic's register output would drive it

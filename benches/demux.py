@@ -85,8 +85,22 @@ def check_log(text, returncode):
         raise DemuxError("ngspice log shows no transient analysis")
 
 
+def wire_load():
+    """The wire-load factor that a sweep of the sign-off sets, 1 without one."""
+    text = os.environ.get("SIGNOFF_WIRELOAD", "1")
+    try:
+        factor = float(text)
+    except ValueError:
+        raise DemuxError(f"wire-load factor {text!r} is not a number") from None
+    if not factor > 0:
+        raise DemuxError(f"wire-load factor {factor} is not positive")
+    return factor
+
+
 def run(folder, header, netlist, name, parameters):
     """Run the deck once and return time and the saved vectors."""
+    # The deck's own wire-load default follows the header, so set the factor in its place
+    parameters = {**parameters, "wireload": wire_load()}
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck_text(header, netlist, parameters))

@@ -9,7 +9,8 @@ Deserialiser timing bench
 .include ../analog/tspc_div2.sp
 .include ../analog/demux8.sp
 
-.param cw={0.15f*cfac}
+.param wireload=1
+.param cw={0.15f*cfac*wireload}
 .option klu
 
 * timing

@@ -4,7 +4,8 @@ Headroom bench
 .include analog/bias.sp
 .include analog/ctle_stage.sp
 .include benches/detector.sp
-.param cw={0.15f*cfac}
+.param wireload=1
+.param cw={0.15f*cfac*wireload}
 .options itl1=500 itl2=500
 
 * Operating points over photocurrent and mean, at CTLE codes 15 and 0. The mean DAC sits at each mean from 0 to

@@ -6,7 +6,8 @@ Limiting amplifier bench
 .include analog/slicer.sp
 .include analog/offsetdac.sp
 
-.param cw={0.15f*cfac}
+.param wireload=1
+.param cw={0.15f*cfac*wireload}
 
 * CTLE3 at code 0 drives the LA, whose offset DAC sits at code 0, and the LA drives both slicers, clocked at 8 GHz.
 * Gain and bandwidth are taken from the LA's input pins to the slicer inputs. The transient sends 8 bits of 1010

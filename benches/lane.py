@@ -196,6 +196,8 @@ Alogic_flag [last_word_d] [last_word] flag_to_analog
 
 def write_deck(folder, header, netlist, codes, vdd, wireload=1.0, behavioural=False, step=TIME_STEP):
     """Write the lane deck and its logic; return the deck's path, the bits sent and the latest stop time."""
+    if not wireload > 0:
+        raise LaneError(f"wire-load factor {wireload} is not positive")
     bits = prbs7(STIMULUS_BITS)
     armed = DATA_START + (EARLIEST_END - 1) * UI
     fallback = DATA_START + LATEST_END * UI + FALLBACK_RUN
@@ -528,13 +530,13 @@ def run_lane(folder, header, netlist, vdd, codes, wireload=1.0, behavioural=Fals
     return measure(time, waves, bits, vdd, aperture)
 
 
-def trained_codes(folder, header, netlist):
+def trained_codes(folder, header, netlist, wireload=1.0):
     """Measure the blocks, fit the model and train the logic on it; return the codes and what the model says."""
     from training import CONDITIONS, TrainingError, fitted_model, train
     from model.measure import MeasurementError
     from model.rational import FitError
     try:
-        _, parameters = fitted_model(folder, header, netlist, "lane")
+        _, parameters = fitted_model(folder, header, netlist, "lane", wireload)
         result = train(parameters, CONDITIONS, os.path.join(folder, "training"))
     except (TrainingError, MeasurementError, FitError, OSError) as error:
         raise LaneError(str(error)) from error
@@ -585,7 +587,7 @@ def main():
         elif arguments.behavioural:
             raise LaneError("the behavioural blocks have no model to train on; give their codes in LANE_CODES")
         else:
-            codes, parameters, train_time = trained_codes(folder, header, netlist)
+            codes, parameters, train_time = trained_codes(folder, header, netlist, arguments.wireload)
             print(f"train_time_us = {train_time:.6g}")
         write_codes(os.path.join(folder, CODES_FILE), codes)
         figures, profile = run_lane(folder, header, netlist, vdd, codes, arguments.wireload, arguments.behavioural,

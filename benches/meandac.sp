@@ -2,7 +2,8 @@ Mean DAC bench
 .include analog/tia_half.sp
 .include analog/meandac.sp
 .include analog/bias.sp
-.param cw={0.15f*cfac}
+.param wireload=1
+.param cw={0.15f*cfac*wireload}
 .options itl1=500 itl2=500
 
 * The DAC sinks from half B's input, which the TIA holds at its own level as the current grows. A DC sweep of

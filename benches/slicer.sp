@@ -1,7 +1,8 @@
 Slicer bench
 .include analog/slicer.sp
 
-.param cw={0.15f*cfac}
+.param wireload=1
+.param cw={0.15f*cfac*wireload}
 .param vcm=0.45
 .option noopiter
 

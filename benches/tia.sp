@@ -4,7 +4,8 @@ TIA bench
 .include analog/bias.sp
 .include analog/ctle_stage.sp
 .include benches/detector.sp
-.param cw={0.15f*cfac}
+.param wireload=1
+.param cw={0.15f*cfac*wireload}
 
 * Half A takes the detector at 150 uA mean, half B the replica capacitance and the mean DAC at code 150 (about
 * 150 uA). CTLE1 at code 15 loads both outputs. Zt is taken at 100 MHz, above the 0.2 MHz corner of the PMOS

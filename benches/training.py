@@ -506,14 +506,14 @@ def corner_inputs():
     return folder, header, netlist
 
 
-def fitted_model(folder, header, netlist, name):
-    """Measure the blocks at the header's corner and fit the model."""
+def fitted_model(folder, header, netlist, name, wireload=1.0):
+    """Measure the blocks at the header's corner, with every wire load times the factor, and fit the model."""
     from model.fit import fit_parameters
     from model.measure import measure_blocks
     from model.run import corner_vdd
     vdd = corner_vdd(header)
-    print(f"{name}: measuring the blocks at {vdd:g} V", file=sys.stderr)
-    measurements = measure_blocks(os.path.join(folder, "model"), header, netlist, vdd)
+    print(f"{name}: measuring the blocks at {vdd:g} V, wire loads times {wireload:g}", file=sys.stderr)
+    measurements = measure_blocks(os.path.join(folder, "model"), header, netlist, vdd, wireload)
     print(f"{name}: fitting the model", file=sys.stderr)
     return measurements, fit_parameters(measurements)
 

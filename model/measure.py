@@ -328,7 +328,7 @@ def swept_code_sources(prefix, width, control, signed=False):
 
 
 def preamble(title, header, netlist, parents=True):
-    includes = [f".include {header}", ".param cw={0.15f*cfac}", f".include {netlist}"]
+    includes = [f".include {header}", ".param cw={0.15f*cfac*wireload}", f".include {netlist}"]
     if parents:
         includes += [f".include {os.path.join(ROOT, path)}" for path in PARENTS]
         includes.append(f".include {os.path.join(ROOT, DETECTOR)}")
@@ -1059,14 +1059,26 @@ def measure_datapath(folder, header, netlist, dac_code, cpu):
 
 # Entry
 
-def measure_blocks(folder, header, netlist, vdd):
-    """Run every block deck at the corner of the header and return the data."""
+def loaded_header(folder, header, wireload):
+    """A header that adds the wire-load factor to the corner's, for every block deck."""
+    if not wireload > 0:
+        raise MeasurementError(f"wire-load factor {wireload} is not positive")
+    path = os.path.join(folder, "loads.spice")
+    with open(path, "w") as handle:
+        handle.write(f"* corner header and wire-load factor\n.include {header}\n.param wireload={wireload:g}\n")
+    return path
+
+
+def measure_blocks(folder, header, netlist, vdd, wireload=1.0):
+    """Run every block deck at the corner of the header, with every wire load times the factor, and return the
+    data."""
     for path in (header, netlist):
         if not os.path.isfile(path):
             raise MeasurementError(f"missing {path}")
     if "SPICE_USERINIT_DIR" not in os.environ:
         raise MeasurementError("SPICE_USERINIT_DIR is not set, so ngspice would load no device models")
     os.makedirs(folder, exist_ok=True)
+    header = loaded_header(folder, header, wireload)
     cpu = {}
     data = {"vdd": float(vdd)}
     data.update(measure_front_end(folder, header, netlist, cpu))

@@ -210,3 +210,22 @@ def test_check_log_fails_on_an_abort_with_exit_code_zero():
         demux.check_log(text, 0)
     with pytest.raises(demux.DemuxError):
         demux.check_log("Circuit: x\nTransient analysis\n", 1)
+
+
+def test_wire_load_factor_from_the_sign_off(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_WIRELOAD", raising=False)
+    assert demux.wire_load() == 1.0
+    monkeypatch.setenv("SIGNOFF_WIRELOAD", "2")
+    assert demux.wire_load() == 2.0
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    text = demux.deck_text(str(header), str(header), {"wireload": demux.wire_load()})
+    assert re.search(r"^\.param wireload=2$", text, re.MULTILINE)
+    assert not re.search(r"^\.param wireload=1$", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("text", ["two", "0", "-1", ""])
+def test_a_garbled_wire_load_factor_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_WIRELOAD", text)
+    with pytest.raises(demux.DemuxError):
+        demux.wire_load()

@@ -416,3 +416,22 @@ def test_script_fails_without_its_environment():
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lane.py")], env=environment,
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
+
+
+@pytest.mark.parametrize("factor", [1.0, 2.0])
+def test_deck_scales_every_wire_load(tmp_path, factor):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    codes = {"ctle": 6, "meandac": 158, "offset": 4, "autozero": 0, "trim_even": -3, "trim_odd": 2, "delay": 42}
+    path, _, _ = lane.write_deck(str(tmp_path), str(header), str(header), codes, 0.7, wireload=factor)
+    with open(path) as handle:
+        text = handle.read()
+    assert re.findall(r"^\.param cw=.*$", text, re.MULTILINE) == [f".param cw={{0.15f*cfac*{factor}}}"]
+    assert re.findall(r"^Cw_\S+ \S+ 0 (\S+)$", text, re.MULTILINE) == ["{cw}"] * 3
+
+
+@pytest.mark.parametrize("factor", [0.0, -2.0])
+def test_deck_refuses_a_wire_load_factor_that_is_not_positive(tmp_path, factor):
+    codes = {"ctle": 6, "meandac": 158, "offset": 4, "autozero": 0, "trim_even": 0, "trim_odd": 0, "delay": 42}
+    with pytest.raises(lane.LaneError):
+        lane.write_deck(str(tmp_path), "header.spice", "cells.spice", codes, 0.7, wireload=factor)

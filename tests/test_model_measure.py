@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -389,3 +390,34 @@ def test_a_retried_analysis_passes_the_log_check():
 def test_an_abort_without_its_own_retry_fails_the_log_check(log):
     with pytest.raises(MeasurementError):
         check_log(log, 0)
+
+
+def wire_capacitance(tmp_path, factor, cfac):
+    """The value ngspice gives a wire load in a block deck's preamble at a wire-load factor."""
+    header = tmp_path / "header.spice"
+    header.write_text(f"* corner\n.param vdd=0.7 rfac=1 cfac={cfac}\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    loaded = measure.loaded_header(str(tmp_path), str(header), factor)
+    deck = tmp_path / "load.sp"
+    deck.write_text(measure.preamble("wire load", loaded, str(netlist), parents=False)
+                    + "Rload node 0 1k\nCw_node node 0 {cw}\n.control\nop\nlet value = @cw_node[capacitance]\n"
+                    + 'echo "capacitance = $&value"\n.endc\n.end\n')
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    found = re.search(r"capacitance = (\S+)", result.stdout)
+    assert found, result.stdout + result.stderr
+    return float(found.group(1))
+
+
+@pytest.mark.parametrize("factor", [1.0, 2.0])
+@pytest.mark.parametrize("cfac", [0.8, 1.2])
+def test_wire_load_factor_reaches_every_wire_capacitor(tmp_path, factor, cfac):
+    assert wire_capacitance(tmp_path, factor, cfac) == pytest.approx(0.15e-15 * cfac * factor, rel=1e-6)
+
+
+def test_wire_load_factor_must_be_positive(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    for factor in (0.0, -2.0, float("nan")):
+        with pytest.raises(MeasurementError):
+            measure.loaded_header(str(tmp_path), str(header), factor)
