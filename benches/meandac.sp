@@ -4,7 +4,9 @@ Mean DAC bench
 .include analog/bias.sp
 .param wireload=1
 .param cw={0.15f*cfac*wireload}
-.options itl1=500 itl2=500
+* The operating point converges without the transient fallback only with a 1 Gohm shunt on every node, as in the
+* lane; it draws under 1 nA a node against the 1 uA step.
+.options itl1=500 itl2=500 rshunt=1e9
 
 * The DAC sinks from half B's input, which the TIA holds at its own level as the current grows. A DC sweep of
 * the code value steps all 512 codes; each code line is a CMOS level taken from one bit of that value.

@@ -539,11 +539,15 @@ def model_bench():
     except (TrainingError, MeasurementError, FitError, OSError) as error:
         sys.exit(f"model: {error}")
 
+    # A training that ends in a failing status has no training time and no trained codes. Every simulation ran, so
+    # the bench ends normally with no figure for the rows that need one: the design, not the bench, failed.
     if result["train_time_us"] is None:
         print_figure("training_status", result["status"])
         print_figure("training_step", result["step"])
-        sys.exit(f"model: training ended in status {result['status']} ({result['status_name']}) in step "
-                 f"{result['step_name']}, so it has no training time")
+        print(f"model: training ended in status {result['status']} ({result['status_name']}) in step "
+              f"{result['step_name']}, so it has no training time", file=sys.stderr)
+        print_figure("cpu_s", cpu_seconds())
+        return
 
     codes = result["codes"]
     with open(os.path.join(folder, "trained_codes.json"), "w") as handle:

@@ -561,8 +561,9 @@ def tia_noise_deck(header, netlist, dac):
         ".control", "set num_threads=1", *probe_lines(),
         *retried("op", "noise_start", solver="klu", back="sparse"), "let photo = i(vdacsense)",
         "alter @iphoto[dc] = $&photo",
-        # KLU has no noise analysis, so a retry tries SPARSE without its first Newton
-        *retried(f"noise v(tiaa, tiab) itest {NOISE_SWEEP}", "noise", "inoise_total < 0", "noopiter", "noopiter"),
+        # KLU has no noise analysis. On SPARSE the noise's own operating point, after the photocurrent moves, spent
+        # about 40 s failing from its first Newton at some corners before gmin stepping found it, so it starts there.
+        "setplot const", "option noopiter", f"noise v(tiaa, tiab) itest {NOISE_SWEEP}",
         'echo "tia_noise_total = $&inoise_total"',
         "setplot previous",
         "wrdata tia_noise.txt inoise_spectrum",

@@ -363,8 +363,14 @@ def test_tia_noise_deck_has_no_la_and_runs_on_sparse(tmp_path):
     assert not re.search(r"^X\S+ .* la\s*$", circuit, re.MULTILINE)
     assert re.search(r"^Xctle .* ctle\s*$", circuit, re.MULTILINE)
     assert not re.search(r"\bklu\b", circuit)
-    assert len(re.findall(r"^noise v\(tiaa, tiab\) itest", control, re.MULTILINE)) == 2
+    assert len(re.findall(r"^noise v\(tiaa, tiab\) itest", control, re.MULTILINE)) == 1
     assert control.index("alter @iphoto[dc]") < control.index("\nnoise ")
+    # the noise's own operating point starts from gmin stepping, on SPARSE
+    lines = control.split("\n")
+    noise = next(index for index, line in enumerate(lines) if line.startswith("noise "))
+    assert lines[noise - 1] == "option noopiter"
+    assert control.rindex("option sparse", 0, control.index("\nnoise ")) > control.rindex("option klu", 0,
+                                                                                          control.index("\nnoise "))
 
 
 # Retried analyses in the log

@@ -259,3 +259,17 @@ def test_garbled_case_records_fail(tmp_path):
 def test_a_plot_of_a_result_without_a_trace_fails(tmp_path):
     with pytest.raises(TrainingError):
         training.plot_training(write(tmp_path, raw_result()), tmp_path / "training.png")
+
+
+def test_model_bench_gives_no_training_time_when_training_fails(monkeypatch, capsys, tmp_path):
+    failed = {"train_time_us": None, "status": MEAN_RAIL, "status_name": "mean DAC at a rail", "step": 1,
+              "step_name": "coarse mean", "codes": None}
+    monkeypatch.setattr(training, "corner_inputs", lambda: (str(tmp_path), "header.spice", "cells.spice"))
+    monkeypatch.setattr(training, "fitted_model", lambda *arguments: (None, simple_parameters()))
+    monkeypatch.setattr(training, "train", lambda *arguments: failed)
+    training.model_bench()
+    printed = capsys.readouterr()
+    assert f"training_status = {MEAN_RAIL}" in printed.out
+    assert "training_step = 1" in printed.out
+    assert "train_time_us" not in printed.out
+    assert "mean DAC at a rail" in printed.err

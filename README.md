@@ -11,8 +11,9 @@ the CTLE code in use, so the mean DAC at the pad carries only the mean photocurr
 The lane trains itself. Each lane run measures the blocks at its corner, fits the bit-by-bit model to them, trains
 the SystemVerilog logic against that model in cocotb, and then runs the transistor lane on exactly the codes that the
 logic found, through the logic's own 2:1 stage and 500 MHz register in ngspice's `d_cosim`. No code is set by hand.
-The wireload lane, the mismatch bench for the slicer offsets, the logic's OpenROAD flow, the `make scan` plot and the
-planted faults are not built yet; `signoff/pending` lists them.
+On ASAP7 nothing analog is drawn, so the stand-in for layout is the `wireload` bench: the same lane, measured, fitted,
+trained and run with every wire load doubled. The logic's OpenROAD flow, the `make scan` plot and the planted faults
+in the logic and its layout are not built yet; `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -29,7 +30,8 @@ planted faults are not built yet; `signoff/pending` lists them.
 ## Blocks
 
 Each block is one leaf subcircuit in `analog/`, drawn with `nmos_lvt` and `pmos_lvt` devices, resistors scaled by
-`rfac` and capacitors by `cfac`, and 0.15 fF × `cfac` of wire load on every inner net (`cw`). The ASAP7 BSIM-CMG models
+`rfac` and capacitors by `cfac`, and 0.15 fF × `cfac` × `wireload` of wire load on every inner net (`cw`), where
+`wireload` is 1 except in the `wireload` bench and `make wireload`, which set it to 2. The ASAP7 BSIM-CMG models
 take junction areas and perimeters, so every device carries them. The parents `ctle.sp`, `la.sp`, `demux8.sp` and
 `rx_lane.sp` only wire leaves.
 
@@ -192,6 +194,20 @@ The BER estimates miss the stretch row's 1e-12 by far. The CTLE code that traini
 contour at 200 uApp; at 100 uApp the statistical eye at the slicers is small against the noise, most at ff_hot,
 where the LA's input sees an eye of about 12 mV at 200 uApp.
 
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. `signoff run`
+applies each to a copy of the project and reruns the row that the configuration names at every corner; the row must
+go from met to missed, or the faults check fails.
+
+| patch | the slip | the row that catches it | rerun |
+|---|---|---|---|
+| `meandac_bit4_weight.patch` | bit 4 of the mean DAC keeps the 8 fins of bit 3 | `meandac_monotonic`: the DAC steps down from code 15 to code 16, by 7.2 to 8.1 uA over the corners | `meandac` bench |
+| `meandac_bias_fins.patch` | the mean DAC's bias mirror has 1 fin in place of 10 | `training_time`: the DAC cannot reach the mean, training ends with the mean DAC at a rail in step 1 at every corner, and the model bench gives no training time | `model` bench |
+
+A slip that reverses the offset DAC or a slicer's trim is refused earlier, by the model fit's check that each DAC
+steps the right way, so the model fault is one that the fit takes and only training shows.
+
 ## Commands
 
 You need ngspice 45 with the ASAP7 models in `/opt/pdk/asap7`, Icarus Verilog 13, Verilator, Yosys with
@@ -206,6 +222,7 @@ set-up.
 | `make train` | runs the model bench at tt and draws the training's codes and window errors in `doc/plots/training_tt.png` |
 | `make detector` | runs the detector model at tt and draws `doc/plots/detector_tt.png` |
 | `make crossed` | runs each block's shortest bench at the six crossed corners, outside CI, into `doc/crossed_corners.md` |
+| `make wireload` | runs the lane and the block benches at one and two times the wire load at every corner, outside CI, into `doc/wireload.md` |
 | `make lane-step` | runs the lane at its own step and at 1 ps on the same codes at every corner, outside CI, into `doc/lane_step.md` |
 | `make model-check FOLDER=DIR` | measures, fits and runs the model at the corner of a signoff run folder, against its lane if it holds one |
 | `signoff sim signoff/kauri.toml BENCH --corner tt` | runs one bench at one corner |
@@ -225,6 +242,7 @@ and reason, and SIGNOFF FAIL means a row fails that is not listed there.
 | `doc/training.rst` | the training sequence, its rules, its worst-case time, the margin scan and the logic's tests |
 | `doc/design_review.rst` | the findings of the reviews, with their fixes and the runs that cover them |
 | `doc/crossed_corners.md` | each block's shortest bench at the crossed corners |
+| `doc/wireload.md` | how each margin moves with every wire load doubled, at every corner |
 | `doc/lane_step.md` | the lane at its own time step against 1 ps, at every corner |
 | `doc/cpu_time.md` | the CPU minutes of every bench at each corner, against CI's budget |
 | `doc/failures.md` | each design failure met so far, with its cause and fix |

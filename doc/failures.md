@@ -23,6 +23,12 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **The DAC sweep did not converge at ss_hot.** Large code jumps between sweep points defeated gmin and source
   stepping. Fix: more iterations (itl1, itl2 at 500) in the bench.
 
+- **A planted fault lost the mean DAC bench's operating point at tt.** With bit 4 of the DAC at half weight, the
+  bench's sweep found no operating point at code 0 and gave no figure, so the fault read as a bench error rather
+  than a missed row. The clean bench had converged only through ngspice's transient fallback. Fix: a 1 Gohm shunt on
+  every node, as in the lane (under 1 nA a node against the 1 uA step); the operating point now converges directly,
+  and the faulty DAC reads a step of -7.2 to -8.1 uA at every corner.
+
 ## CTLE
 
 - **The operating point fell back to a transient start at code 0.** Switched-off capacitor nodes floated. Fix: 200 kohm
@@ -149,6 +155,18 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
   TIMEOUT register shortens one step's time-out by a shift, which the logic bench uses for every step.
 
 ## Model
+
+- **A failed training read as a bench error.** The model bench exited non-zero when training ended in a failing
+  status, so the sign-off reported that the bench could not run, not that the design missed its training time.
+  Fix: every simulation has run by then, so the bench prints the status and step and ends normally with no
+  training time, and the row fails as missed.
+- **The TIA noise deck took 40 s at some corners.** After the photocurrent moved, the noise analysis's own operating
+  point failed from its first Newton iteration on SPARSE and gave up only after about 40 s of stepping. Fix: the
+  noise analysis starts from gmin stepping (noopiter); the noise is the same to six digits at every corner and the
+  deck takes about 1.3 s.
+- **Small fits spun on every core.** numpy's OpenBLAS spreads each linear solve over all 8 cores: thirty 600 by 600
+  least-squares solves took 98 CPU-seconds on 8 threads against 3.8 on one. Fix: the Makefile runs every process on
+  one BLAS and OpenMP thread.
 
 - **Vector fitting gave 14 to 20 % errors on known functions.** The residues were solved without column scaling.
   Fix: scaled columns; known functions are now recovered to 1e-13.
