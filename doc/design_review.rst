@@ -83,8 +83,9 @@ product must handle; minor means a budget is wrong but no row fails.
      - 9-bit DAC over 0 to 450 uA at the pad; the later stages' offsets cancelled after CTLE1 (L2, L9); trims at the
        kept code.
      - ``meandac`` bench (rows ``meandac_range``, ``meandac_lsb``, ``meandac_monotonic``); ``chainoffset`` bench
-       (row ``offset_coverage``); the slicers' mismatch bench is not built.
-     - DAC built. Full scale 516 to 580 uA (``signoff sim ... meandac``); chain offsets as L2.
+       (row ``offset_coverage``); ``offset`` bench (rows ``offset_after_trim``, ``offset_seeds``).
+     - Built. Full scale 516 to 580 uA; chain offsets as L2; 32 mismatched slicers sit 46 to 50 mV off before the
+       logic's trim search and 1.5 to 2.5 mV after it (CI).
    * - R9
      - A 7-bit trim cannot hold both range and step over the spread.
      - major
@@ -113,8 +114,8 @@ product must handle; minor means a budget is wrong but no row fails.
      - A CPU budget per bench; benches spread over the cores.
      - ``doc/cpu_time.md`` tables every bench's CPU minutes at each corner; the closing note of each change gives the
        wall time of CI.
-     - Met. The last CI took 26.2 minutes on 8 cores against the 30-minute aim, and 177.1 CPU-minutes against 200,
-       so a 2-core machine needs about 90 minutes. The lane takes 68 of them (see L6).
+     - Not met. The last CI took 34.8 minutes on 8 cores against the 30-minute aim, and 228.8 CPU-minutes against
+       200, so a 2-core machine needs about 115 minutes; the miss is in the pending list (see L7).
    * - S1
      - A binary delay code stepping from 31 to 32 switches loads all along the chain while an edge is in flight, so
        the edge arrives up to 31 steps early.
@@ -209,20 +210,25 @@ again beside it. Findings L1 to L10 come from those readings.
      - A budget of 8 CPU-minutes a corner with the block measurements and training; the payload ends on a word
        boundary; the model takes the clock path at a few codes.
      - ``doc/cpu_time.md``.
-     - Not met. The lane took 12.9 to 14.2 CPU-minutes a corner in the last CI (6.97 at tt alone); the attempts
-       are in the failure notes and the miss is in the pending list.
+     - Met by the lane, 6.6 to 7.7 CPU-minutes a corner in the last CI, once every process ran on one BLAS thread;
+       the wireload lane took 11.8 and 12.1 at ff_cold and ff_hot, so the row stays in the pending list with its
+       attempts in the failure notes.
    * - L7
      - The CI budget was summed without the benches that already run.
      - major
      - A table of every bench's CPU minutes at each corner, kept with each change; the whole at or under 200.
      - ``doc/cpu_time.md``.
-     - Met. The last CI took 26.2 minutes on 8 cores and 177.1 CPU-minutes in all (``doc/cpu_time.md``).
+     - Not met. The last CI took 228.8 CPU-minutes in all, with the wireload lane (43.2), the slicer offset bench
+       (37.4) and the model fault's reruns (9.0) (``doc/cpu_time.md``); the miss and its attempts are in the pending
+       list and the failure notes.
    * - L8
      - A misplaced CTLE zero moves no model row.
      - major
      - A training that ends in a failing status gives no training time, and the model bench fails.
-     - ``tests/test_training.py``: a failing status has no training time and the bench exits with it.
-     - Built. Every corner trains, in 38.1 to 48.3 us (CI). The planted fault is not built.
+     - ``tests/test_training.py``: a failing status prints no training time, and the bench ends with its status.
+     - Built. Every corner trains, in 38.1 to 48.3 us (CI). The planted fault, the mean DAC's bias mirror at a
+       tenth of its fins, ends training with the mean DAC at a rail at every corner, and CI's faults check finds
+       ``training_time`` missed.
    * - L9
      - A calibration at the pad cannot cancel the chain's offset inside the TIA's range.
      - critical

@@ -81,7 +81,7 @@ The registers are in `doc/registers.rst` and the training sequence, its rules an
 ## Results
 
 Every figure in the table below comes from the schematic, simulated by `signoff run signoff/kauri.toml` (the
-second half of `make test`) in CI on 2026-12-21, except `training_time` and `ber_at_100uapp`, which come from the
+second half of `make test`) in CI on 2026-12-21 at commit 6933ab5, except `training_time` and `ber_at_100uapp`, which come from the
 lane model fitted to the schematic's block benches in the same run. The lane runs on the codes that the logic
 trained on that model at each corner. A blank cell is a corner the row does not hold at, and a dash is a figure
 not measured yet. "(own)" marks the project's own rows, added from the design reviews and the crossed corners. You
@@ -104,18 +104,18 @@ error count shows that the lane carries data, not a low error rate.
 | latency | ≤ 6 | ns | 2.121 | 2.152 | 2.163 | 2.086 | 2.094 | met | `lane` |
 | energy | ≤ 1.2 | pJ/bit | 0.2929 |  |  |  |  | met | `lane` |
 | model_agreement | ≤ 20 | % | 3.144 | 5.156 | 4.672 | 3.741 | 2.98 | met | `lane` |
-| wireload_prbs7_errors | ≤ 0 | bits | – | – | – | – | – | pending: the wireload lane (every wire load doubled) is not built yet | `wireload` |
-| wireload_prbs7_bits | ≥ 127 | bits | – | – | – | – | – | pending: the wireload lane is not built yet | `wireload` |
-| wireload_eye_height | ≥ 50 | mVppd |  | – | – |  |  | pending: the wireload lane is not built yet | `wireload` |
-| wireload_eye_width | ≥ 0.5 | UI |  | – | – |  |  | pending: the wireload lane is not built yet | `wireload` |
-| wireload_latency | ≤ 6 | ns | – | – | – | – | – | pending: the wireload lane is not built yet | `wireload` |
-| wireload_energy | ≤ 1.2 | pJ/bit | – |  |  |  |  | pending: the wireload lane is not built yet | `wireload` |
+| wireload_prbs7_errors | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | met | `wireload` |
+| wireload_prbs7_bits | ≥ 127 | bits | 127 | 127 | 127 | 127 | 127 | met | `wireload` |
+| wireload_eye_height | ≥ 50 | mVppd |  | 317.1 | 307.9 |  |  | met | `wireload` |
+| wireload_eye_width | ≥ 0.5 | UI |  | 0.7823 | 0.7254 |  |  | met | `wireload` |
+| wireload_latency | ≤ 6 | ns | 2.128 | 2.168 | 2.18 | 2.091 | 2.099 | met | `wireload` |
+| wireload_energy | ≤ 1.2 | pJ/bit | 0.2944 |  |  |  |  | met | `wireload` |
 | ctle_peaking_low | ≤ 3 | dB |  | 0.9042 | 0.6548 |  |  | met | `ctle` |
 | ctle_peaking_high | ≥ 15 | dB |  | 25.63 | 23.37 |  |  | met | `ctle` |
-| meandac_full_scale | ≥ 300 | uA | 541.6 | 515.9 | 529.9 | 564.6 | 579.9 | met | `meandac` |
-| offset_after_trim | ≤ 12 | mV | – | – | – | – | – | pending: the mismatch bench (seeds 1 to 32 with delvtrand and a trim search) is not built yet | `offset` |
-| offset_before_trim | reported | mV | – | – | – | – | – | reported (stretch) | `offset` |
-| offset_seeds | ≥ 32 | seeds | – | – | – | – | – | pending: the mismatch bench is not built yet | `offset` |
+| meandac_full_scale | ≥ 300 | uA | 541.7 | 515.9 | 530 | 564.7 | 580 | met | `meandac` |
+| offset_after_trim | ≤ 12 | mV | 1.5 | 1.5 | 2.5 | 2.5 | 2.5 | met | `offset` |
+| offset_before_trim | reported | mV | 50 | 46 | 50 | 50 | 50 | reported (stretch) | `offset` |
+| offset_seeds | ≥ 32 | seeds | 32 | 32 | 32 | 32 | 32 | met | `offset` |
 | training_time | ≤ 100 | us | 45.1 | 48.31 | 45.93 | 40.71 | 38.11 | met | `model` |
 | ber_at_100uapp | ≥ 12 | -log10(BER) | 5.173 | 7.697 | 8.856 | 4.602 | 3.499 | reported (stretch) | `model` |
 | logic_failures | ≤ 0 | tests | 0 |  |  |  |  | met | `logic` |
@@ -134,9 +134,9 @@ error count shows that the lane carries data, not a low error rate.
 | delay_monotonic (own) | ≥ 0.1 | ps | 1.827 | 1.863 | 2.152 | 1.722 | 1.95 | met | `clock` |
 | delay_walk_slips (own) | ≤ 0 | slips | 0 | 0 | 0 | 0 | 0 | met | `delaystep` |
 | tia_ctle1_headroom (own) | ≥ 0 | mV | 53.37 | 61.9 | 39.59 | 45.07 | 37.11 | met | `headroom` |
-| meandac_range (own) | ≥ 450 | uA | 541.6 | 515.9 | 529.9 | 564.6 | 579.9 | met | `meandac` |
-| meandac_lsb (own) | ≤ 1.5 | uA | 1.075 | 1.034 | 1.054 | 1.121 | 1.155 | met | `meandac` |
-| meandac_monotonic (own) | ≥ 0.01 | uA | 1.039 | 0.9903 | 1.01 | 1.084 | 1.105 | met | `meandac` |
+| meandac_range (own) | ≥ 450 | uA | 541.7 | 515.9 | 530 | 564.7 | 580 | met | `meandac` |
+| meandac_lsb (own) | ≤ 1.5 | uA | 1.076 | 1.023 | 1.055 | 1.122 | 1.156 | met | `meandac` |
+| meandac_monotonic (own) | ≥ 0.01 | uA | 1.038 | 0.9898 | 1.01 | 1.083 | 1.105 | met | `meandac` |
 | slicer_trim_step (own) | ≤ 2.5 | mV | 1.953 | 1.734 | 1.745 | 2.214 | 2.189 | met | `slicer` |
 | slicer_trim_range (own) | ≥ 0 | mV | 43.73 | 17.23 | 18.64 | 71.82 | 68.64 | met | `slicer` |
 | slicer_resolution (own) | ≤ 45 | ps | 27.01 | 36.33 | 36.14 | 20.65 | 20.89 | met | `slicer` |
@@ -149,6 +149,15 @@ error count shows that the lane carries data, not a low error rate.
 | la_swing_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 250 and ≤ 400 | mVppd |  | 334.9 | 276.8 |  |  | met | `la` |
 | la_swing_high_passives (own, at cfac=1.2 rfac=1.2) | ≥ 250 and ≤ 400 | mVppd |  |  |  |  | 345.2 | met | `la` |
 <!-- end of results -->
+
+The `wireload` rows come from the same lane with every wire load doubled, measured, fitted and trained again on
+those loads, on 127 bits of PRBS7 at each corner. `make wireload` sets every margin of the lane and its blocks at one
+and two times the wire load side by side in `doc/wireload.md`: the lane keeps its rows, but at ss_hot the slicer's
+1 mV resolution grows to 54.2 ps against the 45 ps that its row holds at one times the load, and the retime flop's
+setup margin falls with it to 8.8 ps; both stand in the pending list. The `offset` rows come from 32 slicers in one
+deck, each with every device's threshold drawn for its seed (sigma 25 mV / sqrt(fins)), each trimmed at zero input
+by the same search that the logic's offset calibration runs: the worst slicer sits 46 to 50 mV off before trim and
+1.5 to 2.5 mV after, read to 1 mV steps at a 2 ps time step.
 
 The eye at the slicer inputs at tt on the trained codes, drawn by `benches/plots.py` from CI's lane run (`make lane`
 draws the same from its own run), and the detector model's response, drawn by `make detector`:
@@ -198,7 +207,7 @@ where the LA's input sees an eye of about 12 mV at 200 uApp.
 
 Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. `signoff run`
 applies each to a copy of the project and reruns the row that the configuration names at every corner; the row must
-go from met to missed, or the faults check fails.
+go from met to missed, or the faults check fails. CI's last run caught both.
 
 | patch | the slip | the row that catches it | rerun |
 |---|---|---|---|

@@ -75,10 +75,14 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
   still moved the eye's centre by 0.5 ps, because the CTLE's low-frequency zero settles slowly. Fix: the
   photocurrent holds its mean until the data start; 47 bits from the mean gave the eye of 79 and 143 bits to four
   digits, and the preamble is 32 to 63 bits.
-- **The lane misses its budget of 8 CPU-minutes a corner on a loaded machine.** A run at tt alone took 6.97
-  CPU-minutes with its block measurements, fit and training, but the last CI's runs took 12.9 to 14.2 while the
-  8-core machine ran eight simulations at once. Attempts: a 2 ps step and a 1.25 ps step (both moved figures past the 2 % rule), KLU (23 %
-  less), and the 32-bit preamble from the mean (16 % less). It stays in the pending list.
+- **The lane missed its budget of 8 CPU-minutes a corner.** An earlier run at tt alone took 6.97 CPU-minutes with
+  its block measurements, fit and training, but CI's runs took 12.4 to 14.2. Attempts: a 2 ps step and a 1.25 ps
+  step (both moved figures past the 2 % rule), KLU (23 % less), and the 32-bit preamble from the mean (16 % less).
+  Timed again: four or eight 2.5 ns lane transients side by side each took 81 to 90 CPU-seconds against 102 for
+  one alone, and device evaluation in the BSIM-CMG model takes about 80 % of a running lane's time (`perf`). What
+  had doubled the lane was numpy's OpenBLAS spinning on every core (see Model): with one thread a process the lane
+  took 6.6 to 7.7 CPU-minutes a corner in CI and meets its budget. The wireload lane took 11.8 and 12.1 at ff_cold
+  and ff_hot, where it ran beside the offset and block benches, so the row stays in the pending list.
 
 ## Demultiplexer
 
@@ -113,6 +117,15 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
   while the inputs are driven through 300 ohm x rfac, so low passives cost another 3 %. The locked slow corners kept
   only 0.5 and 1.9 mV of margin. Fix: the ladder-to-gate gain raised from 0.314 to 0.340; the margin is now 17.2 mV
   at ss_cold and 18.6 mV at ss_hot, and the crossed cases are kept as rows.
+- **The offset bench read thresholds 4 mV off at a 4 ps step.** It also showed a memory of the last decision of up
+  to 5 mV that 1 ps does not. Fix: a 2 ps step; against 1 ps the worst offset after trim reads at most 1 mV low.
+- **Every operating point of the 32 mismatched slicers took about 1550 gmin steps.** The transistor model's thermal
+  nodes float with self-heating off. Fix: a 1 Gohm shunt on every node, about 290 steps.
+- **The offset bench's operating point failed at the clock's start.** With complementary clocks one set of slicers
+  was always evaluating at time zero. Fix: every clock holds low until 50 ps.
+- **The first decision after an operating point can be wrong.** It came out a one a few mV below the threshold,
+  and at ss_cold sent seed 17 to the fallback ramps. Fix: each run's first cycle settles and is not read, as the
+  logic's window settles before it counts.
 
 ## Offset cancellation
 
@@ -185,3 +198,16 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **A cancelled training task would not stop.** The logic bench cancelled a training that waited on the first of
   busy falling or a time-out, and cocotb 2.1 reported that the task continued running. Fix: the training waits by
   counting clk500 cycles to its limit.
+
+## Sign-off time
+
+- **CI passes its 200 CPU-minutes.** With the wireload lane, the slicer offset bench and the two fault reruns, the
+  last CI took 228.8 CPU-minutes: wireload 43.2, offset 37.4, lane 36.5 and the model fault's reruns 9.0 among them.
+  Attempts: one BLAS and OpenMP thread a process, which took the lane from 67.8 to 36.5 CPU-minutes; the TIA noise
+  deck's operating point from gmin stepping; fewer benches at once, dropped because lane transients side by side
+  cost no more CPU time than one alone (see Lane). The offset bench's own
+  attempts: a 4 ps step (thresholds off by up to 4 mV), smooth clocks and inputs with no breakpoints (68 to 38 time
+  points a cycle), a 1 Gohm shunt on every node (gmin stepping from about 1550 to 290 iterations) and one clock
+  phase for all 32 slicers (15 % less); each of its eight probes needs an operating point of its own, because the
+  trim DAC's hold node settles over about 7 ns, and the bench took 7.0 to 7.9 CPU-minutes a corner in CI. It stays
+  in the pending list with CI's figure.
