@@ -63,7 +63,7 @@ BEHAVIOURAL = "benches/behavioural"
 LOGIC = ["benches/lane_logic.sv", "rtl/rx_deser2.sv"]
 
 # Vectors the run writes, in this order
-SAVED = (["v(xlane.slicep)", "v(xlane.slicen)", "v(xlane.ck)", "v(clk500)", "i(vdd)"]
+SAVED = (["v(xlane.slicep)", "v(xlane.slicen)", "v(xlane.ck)", "v(xlane.ckb)", "v(clk500)", "i(vdd)"]
          + [f"v(word{bit})" for bit in range(WORD_BITS)])
 
 # The pause that the stop on the logic's flag asks for. ngspice reports it with the last message of the run, which may
@@ -455,6 +455,17 @@ def sampling_offset(edges, centre_phase, start):
     return float(angle / (2 * np.pi))
 
 
+def slicer_offsets(time, ck, ckb, level, aperture, centre_phase, start=DATA_START):
+    """Sampling instants of slicers E and O less the eye's centre, and the worse bare clock crossing, in UI."""
+    # E samples on CK rising and O on CKB rising, each an aperture delay after its crossing
+    even_edges = crossings(time, ck, level, "rise")
+    odd_edges = crossings(time, ckb, level, "rise")
+    even = sampling_offset(even_edges + aperture, centre_phase, start)
+    odd = sampling_offset(odd_edges + aperture, centre_phase, start)
+    edge = worst([sampling_offset(even_edges, centre_phase, start), sampling_offset(odd_edges, centre_phase, start)])
+    return even, odd, edge
+
+
 def worst(values):
     """The value of largest magnitude, sign kept."""
     return max(values, key=abs)
@@ -492,12 +503,8 @@ def measure(time, waves, bits, vdd, aperture=0.0):
         raise LaneError(str(error)) from error
     height, width, centre_level, centre_phase = eye_figures(phases, lowest_one, highest_zero)
 
-    # E samples on CK rising, O on CK falling, each an aperture delay after the crossing
-    rises = crossings(time, waves["v(xlane.ck)"], level, "rise")
-    falls = crossings(time, waves["v(xlane.ck)"], level, "fall")
-    even = sampling_offset(rises + aperture, centre_phase, DATA_START)
-    odd = sampling_offset(falls + aperture, centre_phase, DATA_START)
-    edge = worst([sampling_offset(rises, centre_phase, DATA_START), sampling_offset(falls, centre_phase, DATA_START)])
+    even, odd, edge = slicer_offsets(time, waves["v(xlane.ck)"], waves["v(xlane.ckb)"], level, aperture,
+                                     centre_phase)
 
     window_start = DATA_START + (end - PAYLOAD_BITS) * UI
     window_stop = DATA_START + end * UI

@@ -294,6 +294,40 @@ def test_sampling_offset_sign_and_size(shift):
     assert lane.sampling_offset(edges, centre, lane.DATA_START) == pytest.approx(shift, abs=1e-6)
 
 
+def square_clock(time, first_rise, period, high):
+    """A rail-to-rail clock with straight 2 ps edges, rising first at first_rise."""
+    phase = (time - first_rise) % period
+    ramp = 2e-12
+    value = np.clip(phase / ramp, 0, 1) - np.clip((phase - high) / ramp, 0, 1)
+    return 0.7 * value
+
+
+def test_slicer_o_is_timed_from_ckb_rising_not_ck_falling():
+    time = np.arange(0, lane.DATA_START + 200 * UI, 0.25e-12)
+    centre = 30e-12
+    ck_rise = lane.DATA_START + centre + 0.05 * UI
+    # CKB rises 0.2 UI before CK falls, far more than the lane's skew, so that the two readings differ
+    ck = square_clock(time, ck_rise, 2 * UI, UI)
+    ckb = square_clock(time, ck_rise + 0.8 * UI, 2 * UI, UI)
+    aperture = 0.1 * UI
+    # each clock crosses mid-supply halfway up its 2 ps edge
+    half_edge = 1e-12 / UI
+    even, odd, edge = lane.slicer_offsets(time, ck, ckb, 0.35, aperture, centre)
+    assert even == pytest.approx(0.15 + half_edge, abs=0.002)
+    assert odd == pytest.approx(-0.05 + half_edge, abs=0.002)
+    assert edge == pytest.approx(-0.15 + half_edge, abs=0.002)
+    swapped = lane.slicer_offsets(time, ckb, ck, 0.35, aperture, centre)
+    assert swapped[0] == pytest.approx(-0.05 + half_edge, abs=0.002)
+    assert swapped[1] == pytest.approx(0.15 + half_edge, abs=0.002)
+
+
+def test_slicer_offsets_fail_on_a_still_ckb():
+    time = np.arange(0, lane.DATA_START + 50 * UI, 1e-12)
+    ck = square_clock(time, lane.DATA_START, 2 * UI, UI)
+    with pytest.raises(lane.LaneError):
+        lane.slicer_offsets(time, ck, np.zeros_like(time), 0.35, 0.0, 0.0)
+
+
 def test_worst_keeps_sign_in_either_order():
     assert lane.worst([0.05, -0.08]) == -0.08
     assert lane.worst([-0.08, 0.05]) == -0.08
