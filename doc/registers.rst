@@ -35,10 +35,12 @@ Register map
      - Bit 0 ``PRBS15`` (0 for PRBS7), bit 1 ``INVERT`` (the pattern arrives inverted).
    * - 0x08
      - STATUS
-     - read, write 1 to clear bit 16
+     - read, write 1 to clear bits 18:16
      - Bits 3:0 ``STATUS`` (training status), bits 7:4 ``STEP`` (the step it names, step 1b reads 8), bit 8
        ``TRAINING_BUSY``, bits 10:9 ``SCAN_STATUS`` (0 idle, 1 busy, 2 done, 3 timed out), bit 11 ``LOCKED``
-       (the checker is locked), bit 16 ``WRITE_REFUSED``.
+       (the checker is locked and its words match), bit 12 ``SIGNAL`` (the signal monitor's last window held
+       signal), bit 16 ``WRITE_REFUSED``, bit 17 ``LOSS_OF_LOCK`` and bit 18 ``LOSS_OF_SIGNAL`` (sticky, see
+       Lock and signal below).
    * - 0x0C
      - OVERRIDE
      - read, write
@@ -64,7 +66,7 @@ Register map
      - ERRORS_EVEN
      - read
      - Errors of slicer E (even word bits) since ``CLEAR``, saturating at 2^32 - 1. A bit counts as an error while
-       the checker is not locked.
+       the checker waits for a seed, from reset or a re-seed until it locks.
    * - 0x24
      - ERRORS_ODD
      - read
@@ -88,8 +90,8 @@ Register map
        code that did not open reads two edges less than 4 apart.
    * - 0x38
      - SCAN_INDEX
-     - read, write
-     - Bits 5:0, the delay code that ``SCAN_EDGES`` and ``SCAN_ERRORS`` show.
+     - read
+     - Bits 5:0, the delay code of the entry that ``SCAN_EDGES`` and ``SCAN_ERRORS`` show (see Scan results below).
    * - 0x3C
      - SCAN_EDGES
      - read
@@ -100,13 +102,60 @@ Register map
      - SCAN_ERRORS
      - read
      - The last scan at that delay code, errors at the trained trims in one window of 2048 bits a slicer: bits 11:0
-       slicer E, bits 27:16 slicer O.
+       slicer E, bits 27:16 slicer O. A read while neither training nor the scan runs moves the results on to the
+       next delay code.
    * - 0x44
      - TIMEOUT
      - read, write
      - Bits 3:0 ``STEP``, the training step whose time-out to shorten (step 1b is 8), and bits 7:4 ``SHIFT``: that
        step times out after its time-out in the guide Training and checking, shifted right by ``SHIFT`` bits. The
        reset value, 0, leaves every step its full time-out, and so does any ``STEP`` outside 0 to 8.
+
+Lock and signal
+---------------
+
+The checker counts itself locked once a fresh seed has predicted two words, and it then runs free on its own
+prediction. ``LOCKED`` falls after 16 words in a row that each hold an error, with no new seed, and rises again
+after 16 error-free words in a row, or when a new seed locks. A slip or a lost light errs in every word,
+so ``LOCKED`` falls within 32 ns. Noise at an error ratio of 1e-3 errs in about 3 % of words, and 16 of them in a
+row come about once in 10^24 words.
+
+The signal monitor counts the ones of both slicers in windows of 128 words (4096 bits), back to back from reset,
+whatever training or the scan does. A window with fewer than 256 or more than 3840 ones holds no signal, the
+limits that training's lock step applies. ``SIGNAL`` gives the verdict of the last window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Bit
+     - Set when
+   * - ``LOSS_OF_LOCK``
+     - ``LOCKED`` falls on a burst of errored words while neither training nor the scan runs. A ``RESEED``
+       command drops ``LOCKED`` without setting it.
+   * - ``LOSS_OF_SIGNAL``
+     - A window of the signal monitor holds no signal while neither training nor the scan runs.
+
+Training and the scan move the codes past the eye on purpose, so their errors set neither bit. Each bit stays set
+until you write 1 to it, and a write of 0 leaves it. A loss that comes in the same cycle as your write keeps its
+bit set, so no event is lost. The monitor's first window ends about 260 ns after reset is released, and with no
+light it sets ``LOSS_OF_SIGNAL`` before training starts, so write ``0x60000`` to ``STATUS`` once training is
+done.
+
+Scan results
+------------
+
+The margin scan keeps one entry a delay code in a ring of 64 entries, which you read in order instead of by
+address. ``SCAN_EDGES`` and ``SCAN_ERRORS`` show one entry and ``SCAN_INDEX`` gives its delay code. Each read of
+``SCAN_ERRORS`` moves the ring on by one once the read's data is taken, so you read ``SCAN_EDGES`` first and
+``SCAN_ERRORS`` last for each code. When a scan ends the ring shows delay code 0, so 64 pairs of reads give codes
+0 to 63 in order and a 65th pair gives code 0 again. Reading ``SCAN_INDEX`` or ``SCAN_EDGES`` moves nothing, and
+neither does any read while training or the scan runs. ``SCAN_INDEX`` is read only, and a write to it flags
+``PSLVERR``.
+
+A scan starts its ring empty. A code that the last scan has not reached, after reset or after a scan that timed
+out, reads zero in both registers, and ``SCAN_INDEX`` still counts it as you read past it. After a time-out the ring
+shows the first code that the scan did not finish.
 
 Reset values
 ------------

@@ -5,10 +5,11 @@ The logic trains the lane by itself. You start it with the ``START`` bit of the 
 offset DAC, the mean DAC, both slicer trims, the CTLE code and the delay code in turn, each from error and ones
 counts of the received PRBS, and ends with a status that names the step where it stopped. Every step has a
 time-out, the whole training ends within 100 us, and no failure leaves it hanging. The modules are ``prbs_chk``
-(checker), ``win_count`` (counting windows), ``offset_cal`` (steps 0, 1, 1b, 3, 4 and 6), ``ctle_search``
-(step 5), ``delay_search`` (the delay centring of steps 2 and 7), ``delay_ctl`` (the delay line's thermometer
-code), ``scan_seq`` (margin scan), ``rx_ctrl`` (the sequence) and ``rx_regs`` (registers), under ``rx_logic``.
-The register map is in the guide Registers.
+(checker), ``win_count`` (counting windows), ``signal_monitor`` (free-running ones windows), ``offset_cal``
+(steps 0, 1, 1b, 3, 4 and 6), ``ctle_search`` (step 5), ``delay_search`` (the delay centring of steps 2 and 7),
+``delay_ctl`` (the delay line's thermometer code), ``scan_seq`` (margin scan), ``rx_ctrl`` (the sequence),
+``rx_regs`` (registers) and ``rst_sync`` (the reset synchroniser of each clock domain), under ``rx_logic``. The
+register map is in the guide Registers.
 
 Checker and windows
 -------------------
@@ -17,7 +18,15 @@ The checker takes PRBS7 or PRBS15 as the ``CHECKER`` register selects, inverted 
 itself from the last 7 or 15 bits of a received word, and it counts itself locked once the next two words match
 its prediction. It then runs free, so a slip or a lost light shows as errors instead of a silent re-seed. A seed of
 zeros is rejected, so a dead input never locks, and a bit that is not checked counts as an error. The error counters
-of slicer E (even word bits) and slicer O (odd word bits) saturate.
+of slicer E (even word bits) and slicer O (odd word bits) saturate. While it runs free, the lock flag falls after 16
+words in a row that each hold an error and rises again after 16 error-free words in a row, with no new seed, so
+``LOCKED`` shows a slip or a lost light within 32 ns. Training reads only the error counts, so the flag changes
+nothing in it.
+
+The signal monitor counts the ones of both slicers in windows of 128 words, back to back from reset, and a window
+with fewer than 256 or more than 3840 ones holds no signal. These are the limits of the lock step's own test. Once
+training and the scan are idle, a fall of the lock flag and a window with no signal set the sticky bits
+``LOSS_OF_LOCK`` and ``LOSS_OF_SIGNAL`` of the status register.
 
 Every measurement is a window of 16 words of settling and then 128 or 64 counted words. The edge searches of the
 mean DAC, the trims and the CTLE code, the checks and the margin scan count 128 words. The ones searches of steps
@@ -55,7 +64,7 @@ Step 1b reports as step 8 in the status register.
      - no signal, if even code 1 gives no more than half ones; mean DAC at a rail, if code 511 still gives more
    * - 1b
      - Sets both trims at once by 8-step searches, each for half ones among its own slicer's bits.
-     - trim at a rail
+     - no signal, if the first probe holds too few or too many ones; trim at a rail
    * - 2
      - Tries CTLE codes 8, 12, 4, 15 and 0 at delay codes 0, 8 and on to 56, walking the delay up for one code and
        down for the next, each attempt with a fresh seed. The first attempt with at most 16 errors in each slicer
@@ -85,6 +94,16 @@ Step 1b reports as step 8 in the status register.
    * - 7
      - Centres the delay again, as in step 2.
      - done
+
+Before any rail or no-eye verdict of steps 1b to 6, training counts one window of 128 words with both trims at 0,
+and if that window holds fewer than 256 or more than 3840 ones, the status reads no signal in that step instead.
+The trims then return to the codes that the search left. The trims are set to 0 because a trim search in the dark
+centres each slicer on its own noise, which reads as half ones, while untrimmed slicers see the mean DAC's current
+with no photocurrent to balance it and all read one way. Step 1b also reads no signal when its first probe, at
+both trims 0, holds fewer than 128 or more than 1920 ones in its 64 words, since step 1 left half the ones there.
+Light lost in the middle of training thus reads no signal, not trim at a rail or no open eye. Step 0 keeps its
+verdict because the autozero switch shorts the input, and step 1 keeps its own, because its search is itself a
+ones test that ends in no signal on a dark input.
 
 After steps 2 to 7 one window checks the chosen codes. On more errors than the open limit the checker is seeded again and a second window
 checks. If that fails too, the status is lock lost in that step, or no signal if the second window holds fewer
@@ -139,6 +158,12 @@ Rules for the training sequence
      - The checker rejects a seed of zeros and stays unlocked, and an unlocked checker counts every bit as an
        error. A PRBS7 or PRBS15 register that holds zeros predicts zeros for ever, so a dead input (light lost
        after the mean DAC was set) would otherwise read as error-free.
+   * - No signal before a failing verdict
+     - A search whose input has gone dark ends at a rail or finds no eye, so the ones of a whole window at both
+       trims 0 decide between no signal and the search's own verdict.
+   * - Lock lost without a re-seed
+     - The checker never seeds itself again once locked, so a slip cannot hide. Its lock flag follows the errors
+       instead, falling after 16 errored words in a row.
 
 Statuses
 --------
@@ -183,7 +208,9 @@ cycles. The table counts every window whole, as if no window stopped at an error
 path, the lock came at the last attempt, both delay centrings looked for a second eye, and every check needed its
 second window. It bounds the delay walks, one cycle a line, and counts the control cycles between windows of each
 step, from the last window of the step before it. This worst case is 86.84 us. The tests in ``tests/logic`` check
-the table's sums, and check each step of a training against its rows.
+the table's sums, and check each step of a training against its rows. A rail or no-eye verdict of steps 1b to 6
+then takes one more window of 128 words (146 cycles, 0.29 us). That window ends a failing training, never one that
+ends done, and it counts against the whole training's time-out at 100 us, not against the step's.
 
 .. list-table::
    :header-rows: 1
@@ -328,18 +355,26 @@ from 0 to 63 it seeds the checker afresh at the trained trims and counts each sl
 bathtub at zero offset), then finds each slicer's upper and lower trim edges by binary search to 2 codes, as in
 step 4. A slicer with errors at the trained trim reads both edges at the trained trim. The edges over delay code
 give the eye's contour. The scan then walks back to the trained delay code and seeds the checker there. It takes
-at most 833 windows and about 244 us, and it times out at 151840 cycles. You read the results by writing a delay
-code to ``SCAN_INDEX`` and reading ``SCAN_EDGES`` and ``SCAN_ERRORS``.
+at most 833 windows and about 244 us, and it times out at 151840 cycles. The scan keeps each delay code's edges and
+errors in a ring of 64 entries that it fills in the order it visits the codes, so that no read multiplexer sits
+across the results. Once the scan is done you read ``SCAN_EDGES`` and then ``SCAN_ERRORS`` 64 times, and each read
+of ``SCAN_ERRORS`` moves the ring on to the next code, from code 0 to code 63. ``SCAN_INDEX`` gives the code of the
+entry shown, as the guide Registers, section Scan results, describes.
 
 Tests
 -----
 
 ``tests/logic`` holds the logic's own tests, run by pytest on Icarus through cocotb, and a lint of every file with
 Yosys (``read_slang``) and Verilator (``--lint-only -Wall``). Each module is tested against answers known in the
-test: the checker against Python PRBS7 and PRBS15 sequences, the searches against small plants (for example slicers
-with offsets of +20 and -20 codes), the sequence against stand-ins that fail or stall each step in turn, and the
-whole logic against a lane reduced to a diamond eye of known centre. A reset test fails on any unknown output of
-``rx_logic`` after reset and reports their count.
+test: the checker against Python PRBS7 and PRBS15 sequences with bursts of errors one word short of the lock rule
+and one word over, the signal monitor against windows one bit inside and outside its limits, the searches against
+small plants (for example slicers with offsets of +20 and -20 codes), the sequence against stand-ins that fail or
+stall each step in turn, with and without light in the window before the verdict, the registers' sticky bits
+against events while idle and while busy, the scan's ring of results against 65 reads in order, reads while busy
+and a scan cut short after 10 codes, and the whole logic against a lane reduced to a diamond eye of known
+centre, with its light lost after training and in steps 1b and 5. A reset test fails on any unknown output of
+``rx_logic`` after reset and reports their count. The planted logic fault's patch has a test of its own that applies
+it to a copy of the logic and lints the copy.
 
 The logic's bench against the lane's model must also hold these cases.
 
@@ -357,3 +392,9 @@ The logic's bench against the lane's model must also hold these cases.
      - The chosen code's centred eye is within tolerance of the best code's.
    * - Loss of light just before the last check, and before a restart of the checker
      - Training reports no signal or lock lost, never success.
+   * - Loss of light after training
+     - ``LOCKED`` and ``SIGNAL`` fall with no re-seed of the checker and the status stays done. ``LOSS_OF_LOCK``
+       and ``LOSS_OF_SIGNAL`` are set, stay through a write of 0 and through the light's return, and clear when
+       written with 1.
+   * - Loss of light as step 1b begins, and as step 5 begins
+     - Training reports no signal in that step.

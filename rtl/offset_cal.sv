@@ -200,6 +200,11 @@ module offset_cal (
       // Move one end of each searching lane to its probe
       StWait: begin
         if (win_done_i) begin
+          // Tell a dark input by the coarse trims' first probe. Both trims are then at 0, where the coarse mean DAC
+          // left half the ones.
+          if ((op_q == OpCoarseTrim) && (pass_moved_q == '0) && (fail_moved_q == '0)) begin
+            no_signal_d = (ones_both < ShortFewestOnes) || (ones_both > ShortMostOnes);
+          end
           for (int s = 0; s < 2; s++) begin
             if (active[s]) begin
               if (passed[s]) begin

@@ -10,6 +10,7 @@ module prbs_chk #(
   input  logic                  reseed_i,
   input  logic                  clear_i,
   output logic                  locked_o,
+  output logic                  lost_o,
   output logic [31:0]           error_o,
   output logic [CountWidth-1:0] error_even_o,
   output logic [CountWidth-1:0] error_odd_o,
@@ -17,6 +18,11 @@ module prbs_chk #(
 );
 
   import rx_pkg::*;
+
+  // Errored words in a row that drop the lock flag while the checker runs free, and error-free words in a row that
+  // raise it again. A slip or a lost light errs in every word; noise at an error ratio of 1e-3 errs in 3 % of them.
+  localparam int unsigned BurstWords = 16;
+  localparam int unsigned RunBits = $clog2(BurstWords);
 
   typedef enum logic [1:0] {
     StSeek,
@@ -29,6 +35,10 @@ module prbs_chk #(
   logic        confirm_q, confirm_d;
   logic [14:0] history_q, history_d;
   logic [31:0] error_q, error_d;
+  // Lock flag and the run of words against it
+  logic               flag_q, flag_d;
+  logic [RunBits-1:0] run_q, run_d;
+  logic               lost_q, lost_d;
 
   logic [31:0] data;
   logic [31:0] predicted;
@@ -76,6 +86,9 @@ module prbs_chk #(
     confirm_d = confirm_q;
     history_d = predicted[31:17];
     error_d = '1;
+    flag_d = 1'b0;
+    run_d = '0;
+    lost_d = 1'b0;
 
     unique case (state_q)
       StSeek: begin
@@ -114,6 +127,21 @@ module prbs_chk #(
     if (reseed_i) begin
       state_d = StSeek;
     end
+
+    // Raise the flag on lock, then turn it over once a run of words disagrees with it
+    if (state_d == StLocked) begin
+      if (state_q != StLocked) begin
+        flag_d = 1'b1;
+      end else if (match == flag_q) begin
+        flag_d = flag_q;
+      end else if (run_q == RunBits'(BurstWords - 1)) begin
+        flag_d = !flag_q;
+        lost_d = flag_q;
+      end else begin
+        flag_d = flag_q;
+        run_d = run_q + RunBits'(1);
+      end
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -122,11 +150,17 @@ module prbs_chk #(
       confirm_q <= 1'b0;
       history_q <= '0;
       error_q <= '1;
+      flag_q <= 1'b0;
+      run_q <= '0;
+      lost_q <= 1'b0;
     end else begin
       state_q <= state_d;
       confirm_q <= confirm_d;
       history_q <= history_d;
       error_q <= error_d;
+      flag_q <= flag_d;
+      run_q <= run_d;
+      lost_q <= lost_d;
     end
   end
 
@@ -147,7 +181,8 @@ module prbs_chk #(
     end
   end
 
-  assign locked_o = (state_q == StLocked);
+  assign locked_o = flag_q;
+  assign lost_o = lost_q;
   assign error_o = error_q;
   assign error_even_o = error_even_q;
   assign error_odd_o = error_odd_q;

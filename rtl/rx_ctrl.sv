@@ -124,10 +124,6 @@ module rx_ctrl (
   localparam logic [11:0] AttemptTolerance = 12'd16;
   localparam logic [11:0] WindowTolerance = 12'd32;
 
-  // Ones of a whole window below or above which the input carries no signal
-  localparam logic [12:0] FewestOnes = 13'd256;
-  localparam logic [12:0] MostOnes = 13'd3840;
-
   // Cycles of clk500: a window of 128 words and one of 64 words, each with its hand-over, and the delay walks of
   // the lock attempts and of a centring that applies the rule for code 0
   localparam int unsigned Window = 146;
@@ -185,6 +181,9 @@ module rx_ctrl (
   logic        check_reseed_q, check_reseed_d;
   logic        retried_q, retried_d;
 
+  // A failing search's status, held while a window tells it from a dark input
+  logic [3:0]  verdict_q, verdict_d;
+
   // Time-outs
   logic [17:0] step_cycles_q, step_cycles_d;
   logic [15:0] train_cycles_q, train_cycles_d;
@@ -200,6 +199,7 @@ module rx_ctrl (
   logic        check_failed;
   logic        no_signal;
   logic        engine_done;
+  logic        judging;
 
   function automatic logic [3:0] lock_ctle(logic [2:0] index);
     unique case (index)
@@ -226,6 +226,7 @@ module rx_ctrl (
                         ((win_error_even_i > WindowTolerance) || (win_error_odd_i > WindowTolerance)) :
                         ((win_error_even_i > OpenErrors) || (win_error_odd_i > OpenErrors));
   assign no_signal = (ones_both < FewestOnes) || (ones_both > MostOnes);
+  assign judging = (state_q == StJudge) || (state_q == StJudgeWait);
 
   // Time-out of the running step, shortened by the TIMEOUT register's shift if it names this step
   always_comb begin
@@ -267,6 +268,7 @@ module rx_ctrl (
     forward_d = forward_q;
     check_reseed_d = check_reseed_q;
     retried_d = retried_q;
+    verdict_d = verdict_q;
     step_cycles_d = step_cycles_q + 18'd1;
     train_cycles_d = train_cycles_q;
     abort_d = 1'b0;
@@ -330,9 +332,12 @@ module rx_ctrl (
               end
             end
             Step1b: begin
-              if (cal_rail_i) begin
-                status_d = StatusTrimRail;
+              if (cal_no_signal_i) begin
+                status_d = StatusNoSignal;
                 state_d = StIdle;
+              end else if (cal_rail_i) begin
+                verdict_d = StatusTrimRail;
+                state_d = StJudge;
               end else begin
                 step_d = Step2;
                 state_d = StBegin;
@@ -340,20 +345,20 @@ module rx_ctrl (
             end
             Step3: begin
               if (cal_rail_i) begin
-                status_d = StatusMeanRail;
-                state_d = StIdle;
+                verdict_d = StatusMeanRail;
+                state_d = StJudge;
               end
             end
             Step4, Step6: begin
               if (cal_rail_i) begin
-                status_d = StatusTrimRail;
-                state_d = StIdle;
+                verdict_d = StatusTrimRail;
+                state_d = StJudge;
               end
             end
             Step5: begin
               if (ctle_no_eye_i || ctle_rail_i) begin
-                status_d = ctle_no_eye_i ? StatusNoEye : StatusOffsetRail;
-                state_d = StIdle;
+                verdict_d = ctle_no_eye_i ? StatusNoEye : StatusOffsetRail;
+                state_d = StJudge;
               end else begin
                 ctle_d = ctle_code_i;
                 keep_offset_d = ctle_offset_i;
@@ -388,6 +393,7 @@ module rx_ctrl (
             forward_d = !forward_q;
             state_d = StLock;
           end else begin
+            verdict_d = StatusNoEye;
             state_d = StJudge;
           end
         end
@@ -398,14 +404,16 @@ module rx_ctrl (
         state_d = StEngine;
       end
 
-      // Tell a dead input from a closed eye by a whole window's ones
+      // Tell a dark input from a failing search by a whole window's ones, with both trims at 0. A trim search in
+      // the dark centres each slicer on its noise, which reads as half ones; untrimmed, the mean DAC's current then
+      // drives every slicer to one side.
       StJudge: begin
         state_d = StJudgeWait;
       end
 
       StJudgeWait: begin
         if (win_done_i) begin
-          status_d = no_signal ? StatusNoSignal : StatusNoEye;
+          status_d = no_signal ? StatusNoSignal : verdict_q;
           state_d = StIdle;
         end
       end
@@ -468,9 +476,10 @@ module rx_ctrl (
     endcase
 
     // Time out the step, then the whole training. The delay code stays where a centring had it, so the delay line
-    // does not walk once training has ended.
-    if ((state_q != StIdle) && (state_q != StScanBegin) && (state_q != StScan) && (state_q != StBegin)) begin
-      if (step_cycles_q == step_limit) begin
+    // does not walk once training has ended. The window that judges a failing search comes after the search and
+    // counts only against the whole training.
+    if (busy_o && (state_q != StBegin)) begin
+      if (!judging && (step_cycles_q == step_limit)) begin
         status_d = StatusStepTimeout;
         abort_d = 1'b1;
         state_d = StIdle;
@@ -499,6 +508,7 @@ module rx_ctrl (
       forward_q <= 1'b1;
       check_reseed_q <= 1'b0;
       retried_q <= 1'b0;
+      verdict_q <= StatusIdle;
       step_cycles_q <= '0;
       train_cycles_q <= '0;
       abort_q <= 1'b0;
@@ -515,6 +525,7 @@ module rx_ctrl (
       forward_q <= forward_d;
       check_reseed_q <= check_reseed_d;
       retried_q <= retried_d;
+      verdict_q <= verdict_d;
       step_cycles_q <= step_cycles_d;
       train_cycles_q <= train_cycles_d;
       abort_q <= abort_d;
@@ -566,8 +577,8 @@ module rx_ctrl (
   assign meandac_o = cal_meandac_i;
   assign offset_o = ctle_busy_i ? ctle_offset_i : cal_offset_i;
   assign autozero_o = cal_autozero_i;
-  assign trim_even_o = scan_busy_i ? scan_trim_even_i : cal_trim_even_i;
-  assign trim_odd_o = scan_busy_i ? scan_trim_odd_i : cal_trim_odd_i;
+  assign trim_even_o = judging ? '0 : scan_busy_i ? scan_trim_even_i : cal_trim_even_i;
+  assign trim_odd_o = judging ? '0 : scan_busy_i ? scan_trim_odd_i : cal_trim_odd_i;
   assign ctle_o = ctle_busy_i ? ctle_code_i : ctle_q;
   assign delay_o = phase_busy_i ? phase_delay_i : scan_busy_i ? scan_delay_i : delay_q;
 

@@ -25,11 +25,17 @@ module rx_logic (
   output logic [63:1] delay_lines_o
 );
 
+  // Resets of the two clock domains
+  logic        rst_1g_n, rst_500_n;
+
   logic [31:0] word;
 
   // Checker
-  logic        prbs15, invert, reseed_command, clear, window_reseed, locked;
+  logic        prbs15, invert, reseed_command, clear, window_reseed, locked, lost_lock;
   logic [31:0] error_bits, error_even, error_odd, words;
+
+  // Signal monitor
+  logic        signal, signal_done;
 
   // Window
   logic        abort, win_start, win_short, win_reseed, win_done, hold;
@@ -68,7 +74,7 @@ module rx_logic (
   logic [5:0]  phase_delay;
 
   // Margin scan
-  logic        scan_seq_start, scan_seq_busy, scan_done, scan_win_start, scan_win_reseed;
+  logic        scan_seq_start, scan_seq_busy, scan_done, scan_win_start, scan_win_reseed, scan_rotate;
   logic [1:0]  scan_win_stop, scan_win_mask;
   logic [7:0]  scan_trim_even, scan_trim_odd;
   logic [5:0]  scan_delay, scan_index;
@@ -83,27 +89,50 @@ module rx_logic (
   logic [5:0]  train_delay, delay_target, delay_code;
   logic        delay_arrived;
 
+  // Release the reset in each clock domain on its own clock. rx_deser2 takes clk1g's reset for all its registers:
+  // clk500 rises just after clk1g falls, so its word register sees the release half a clk1g period later.
+  rst_sync u_rst_sync_1g (
+    .clk_i  (clk1g_i),
+    .rst_ni,
+    .rst_no (rst_1g_n)
+  );
+
+  rst_sync u_rst_sync_500 (
+    .clk_i  (clk500_i),
+    .rst_ni,
+    .rst_no (rst_500_n)
+  );
+
   rx_deser2 u_deser2 (
     .clk1g_i,
     .clk500_i,
-    .rst_ni,
+    .rst_ni (rst_1g_n),
     .d16_i,
     .word_o (word)
   );
 
   prbs_chk u_prbs_chk (
     .clk_i        (clk500_i),
-    .rst_ni,
+    .rst_ni       (rst_500_n),
     .word_i       (word),
     .prbs15_i     (prbs15),
     .invert_i     (invert),
     .reseed_i     (reseed_command || window_reseed),
     .clear_i      (clear),
     .locked_o     (locked),
+    .lost_o       (lost_lock),
     .error_o      (error_bits),
     .error_even_o (error_even),
     .error_odd_o  (error_odd),
     .words_o      (words)
+  );
+
+  signal_monitor u_signal_monitor (
+    .clk_i    (clk500_i),
+    .rst_ni   (rst_500_n),
+    .word_i   (word),
+    .done_o   (signal_done),
+    .signal_o (signal)
   );
 
   // Hold each window's settling until the delay line has reached its code
@@ -111,7 +140,7 @@ module rx_logic (
 
   win_count u_win_count (
     .clk_i        (clk500_i),
-    .rst_ni,
+    .rst_ni       (rst_500_n),
     .abort_i      (abort),
     .start_i      (win_start),
     .short_i      (win_short),
@@ -131,7 +160,7 @@ module rx_logic (
 
   offset_cal u_offset_cal (
     .clk_i            (clk500_i),
-    .rst_ni,
+    .rst_ni           (rst_500_n),
     .abort_i          (abort),
     .start_i          (cal_start),
     .op_i             (cal_op),
@@ -157,7 +186,7 @@ module rx_logic (
 
   ctle_search u_ctle_search (
     .clk_i            (clk500_i),
-    .rst_ni,
+    .rst_ni           (rst_500_n),
     .abort_i          (abort),
     .start_i          (ctle_start),
     .start_code_i     (start_ctle),
@@ -178,7 +207,7 @@ module rx_logic (
 
   delay_search u_delay_search (
     .clk_i            (clk500_i),
-    .rst_ni,
+    .rst_ni           (rst_500_n),
     .abort_i          (abort),
     .start_i          (phase_start),
     .rule_i           (phase_rule),
@@ -199,7 +228,7 @@ module rx_logic (
 
   scan_seq u_scan_seq (
     .clk_i            (clk500_i),
-    .rst_ni,
+    .rst_ni           (rst_500_n),
     .abort_i          (abort),
     .start_i          (scan_seq_start),
     .trim_even_i      (cal_trim_even),
@@ -217,14 +246,15 @@ module rx_logic (
     .trim_even_o      (scan_trim_even),
     .trim_odd_o       (scan_trim_odd),
     .delay_o          (scan_delay),
-    .index_i          (scan_index),
+    .rotate_i         (scan_rotate),
+    .index_o          (scan_index),
     .edges_o          (scan_edges),
     .errors_o         (scan_errors)
   );
 
   rx_ctrl u_rx_ctrl (
     .clk_i              (clk500_i),
-    .rst_ni,
+    .rst_ni             (rst_500_n),
     .train_start_i      (train_start),
     .scan_start_i       (scan_start),
     .timeout_step_i     (timeout_step),
@@ -303,7 +333,7 @@ module rx_logic (
 
   rx_regs u_rx_regs (
     .clk_i              (clk500_i),
-    .rst_ni,
+    .rst_ni             (rst_500_n),
     .psel_i,
     .penable_i,
     .pwrite_i,
@@ -319,6 +349,9 @@ module rx_logic (
     .scan_status_i      (scan_status),
     .train_cycles_i     (train_cycles),
     .locked_i           (locked),
+    .lost_lock_i        (lost_lock),
+    .signal_i           (signal),
+    .signal_done_i      (signal_done),
     .train_start_o      (train_start),
     .scan_start_o       (scan_start),
     .reseed_o           (reseed_command),
@@ -332,7 +365,8 @@ module rx_logic (
     .words_i            (words),
     .ctle_index_o       (ctle_index),
     .ctle_edges_i       (ctle_edges),
-    .scan_index_o       (scan_index),
+    .scan_rotate_o      (scan_rotate),
+    .scan_index_i       (scan_index),
     .scan_edges_i       (scan_edges),
     .scan_errors_i      (scan_errors),
     .train_meandac_i    (train_meandac),
@@ -354,7 +388,7 @@ module rx_logic (
 
   delay_ctl u_delay_ctl (
     .clk_i     (clk500_i),
-    .rst_ni,
+    .rst_ni    (rst_500_n),
     .target_i  (delay_target),
     .code_o    (delay_code),
     .lines_o   (delay_lines_o),

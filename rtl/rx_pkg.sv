@@ -27,6 +27,13 @@ package rx_pkg;
   localparam logic [11:0] OpenErrors = 12'd8;
   localparam logic [11:0] ShortOpenErrors = 12'd4;
 
+  // Ones of both slicers in a 128-word window, and in a 64-word one, below or above which the input carries no
+  // signal: a sixteenth of the bits from either end
+  localparam logic [12:0] FewestOnes = 13'd256;
+  localparam logic [12:0] MostOnes = 13'd3840;
+  localparam logic [12:0] ShortFewestOnes = 13'd128;
+  localparam logic [12:0] ShortMostOnes = 13'd1920;
+
   // Reach of an edge search from its centre
   localparam point_t EdgeReach = 11'sd128;
 

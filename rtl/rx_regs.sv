@@ -19,6 +19,9 @@ module rx_regs (
   input  logic [1:0]  scan_status_i,
   input  logic [15:0] train_cycles_i,
   input  logic        locked_i,
+  input  logic        lost_lock_i,
+  input  logic        signal_i,
+  input  logic        signal_done_i,
   output logic        train_start_o,
   output logic        scan_start_o,
   output logic        reseed_o,
@@ -34,7 +37,8 @@ module rx_regs (
 
   output logic [3:0]  ctle_index_o,
   input  logic [15:0] ctle_edges_i,
-  output logic [5:0]  scan_index_o,
+  output logic        scan_rotate_o,
+  input  logic [5:0]  scan_index_i,
   input  logic [31:0] scan_edges_i,
   input  logic [23:0] scan_errors_i,
 
@@ -82,18 +86,20 @@ module rx_regs (
   logic        readable;
   logic        refuse_q, refuse_d;
   logic        error_q, error_d;
+  logic        rotate_q, rotate_d;
   logic [31:0] read_data;
   logic [31:0] prdata_q, prdata_d;
   logic        write;
   logic        unused_pwdata;
 
   logic        refused_q, refused_d;
+  logic        lost_lock_q, lost_lock_d;
+  logic        lost_signal_q, lost_signal_d;
   logic [1:0]  checker_q, checker_d;
   logic [6:0]  override_q, override_d;
   logic [24:0] set_a_q, set_a_d;
   logic [29:0] set_b_q, set_b_d;
   logic [3:0]  ctle_index_q, ctle_index_d;
-  logic [5:0]  scan_index_q, scan_index_d;
   logic [7:0]  timeout_q, timeout_d;
   logic [3:0]  command_q, command_d;
 
@@ -116,9 +122,9 @@ module rx_regs (
     readable = 1'b1;
     unique case (paddr_i)
       AddrCommand, AddrChecker, AddrStatus, AddrOverride, AddrSetA, AddrSetB, AddrCtleIndex,
-      AddrScanIndex, AddrTimeout: writable = 1'b1;
+      AddrTimeout: writable = 1'b1;
       AddrCodesA, AddrCodesB, AddrErrorsEven, AddrErrorsOdd, AddrWords, AddrTrainTime,
-      AddrCtleEdges, AddrScanEdges, AddrScanErrors: writable = 1'b0;
+      AddrCtleEdges, AddrScanIndex, AddrScanEdges, AddrScanErrors: writable = 1'b0;
       default: readable = 1'b0;
     endcase
   end
@@ -127,8 +133,8 @@ module rx_regs (
     read_data = '0;
     unique case (paddr_i)
       AddrChecker:    read_data = {30'd0, checker_q};
-      AddrStatus:     read_data = {15'd0, refused_q, 4'd0, locked_i, scan_status_i, train_busy_i,
-                                   step_i, status_i};
+      AddrStatus:     read_data = {13'd0, lost_signal_q, lost_lock_q, refused_q, 3'd0, signal_i, locked_i,
+                                   scan_status_i, train_busy_i, step_i, status_i};
       AddrOverride:   read_data = {25'd0, override_q};
       AddrSetA:       read_data = {7'd0, set_a_q};
       AddrSetB:       read_data = {2'd0, set_b_q};
@@ -140,7 +146,7 @@ module rx_regs (
       AddrTrainTime:  read_data = {16'd0, train_cycles_i};
       AddrCtleIndex:  read_data = {28'd0, ctle_index_q};
       AddrCtleEdges:  read_data = {16'd0, ctle_edges_i};
-      AddrScanIndex:  read_data = {26'd0, scan_index_q};
+      AddrScanIndex:  read_data = {26'd0, scan_index_i};
       AddrScanEdges:  read_data = scan_edges_i;
       AddrScanErrors: read_data = {4'd0, scan_errors_i[23:12], 4'd0, scan_errors_i[11:0]};
       AddrTimeout:    read_data = {24'd0, timeout_q};
@@ -148,15 +154,18 @@ module rx_regs (
     endcase
   end
 
-  // Decide in the setup phase, refusing every write while training or the scan runs
+  // Decide in the setup phase, refusing every write while training or the scan runs. A read of SCAN_ERRORS
+  // while idle rotates the scan's store as its access phase ends, after the read data is taken.
   always_comb begin
     prdata_d = prdata_q;
     refuse_d = refuse_q;
     error_d = error_q;
+    rotate_d = 1'b0;
     if (setup) begin
       prdata_d = pwrite_i ? '0 : read_data;
       refuse_d = pwrite_i && readable && busy;
       error_d = !readable || (pwrite_i && (!writable || busy));
+      rotate_d = !pwrite_i && (paddr_i == AddrScanErrors) && !busy;
     end
   end
 
@@ -164,12 +173,13 @@ module rx_regs (
 
   always_comb begin
     refused_d = refused_q;
+    lost_lock_d = lost_lock_q;
+    lost_signal_d = lost_signal_q;
     checker_d = checker_q;
     override_d = override_q;
     set_a_d = set_a_q;
     set_b_d = set_b_q;
     ctle_index_d = ctle_index_q;
-    scan_index_d = scan_index_q;
     timeout_d = timeout_q;
     command_d = '0;
 
@@ -181,16 +191,28 @@ module rx_regs (
       unique case (paddr_i)
         AddrCommand:   command_d = pwdata_i[3:0];
         AddrChecker:   checker_d = pwdata_i[1:0];
-        AddrStatus:    refused_d = refused_q && !pwdata_i[16];
+        AddrStatus: begin
+          refused_d = refused_q && !pwdata_i[16];
+          lost_lock_d = lost_lock_q && !pwdata_i[17];
+          lost_signal_d = lost_signal_q && !pwdata_i[18];
+        end
         AddrOverride:  override_d = pwdata_i[6:0];
         AddrSetA:      set_a_d = {pwdata_i[24:16], 7'd0, pwdata_i[8:0]};
         AddrSetB:      set_b_d = {pwdata_i[29:24], 4'd0, pwdata_i[19:0]};
         AddrCtleIndex: ctle_index_d = pwdata_i[3:0];
-        AddrScanIndex: scan_index_d = pwdata_i[5:0];
         AddrTimeout:   timeout_d = pwdata_i[7:0];
         default: begin
         end
       endcase
+    end
+
+    // Note a loss of lock or of signal while neither training nor the scan runs, which both move the codes past
+    // the eye on purpose. An event wins over a clear in the same cycle.
+    if (lost_lock_i && !busy) begin
+      lost_lock_d = 1'b1;
+    end
+    if (signal_done_i && !signal_i && !busy) begin
+      lost_signal_d = 1'b1;
     end
   end
 
@@ -199,26 +221,30 @@ module rx_regs (
       prdata_q <= '0;
       refuse_q <= 1'b0;
       error_q <= 1'b0;
+      rotate_q <= 1'b0;
       refused_q <= 1'b0;
+      lost_lock_q <= 1'b0;
+      lost_signal_q <= 1'b0;
       checker_q <= '0;
       override_q <= '0;
       set_a_q <= '0;
       set_b_q <= '0;
       ctle_index_q <= '0;
-      scan_index_q <= '0;
       timeout_q <= '0;
       command_q <= '0;
     end else begin
       prdata_q <= prdata_d;
       refuse_q <= refuse_d;
       error_q <= error_d;
+      rotate_q <= rotate_d;
       refused_q <= refused_d;
+      lost_lock_q <= lost_lock_d;
+      lost_signal_q <= lost_signal_d;
       checker_q <= checker_d;
       override_q <= override_d;
       set_a_q <= set_a_d;
       set_b_q <= set_b_d;
       ctle_index_q <= ctle_index_d;
-      scan_index_q <= scan_index_d;
       timeout_q <= timeout_d;
       command_q <= command_d;
     end
@@ -255,7 +281,7 @@ module rx_regs (
   assign prbs15_o = checker_q[0];
   assign invert_o = checker_q[1];
   assign ctle_index_o = ctle_index_q;
-  assign scan_index_o = scan_index_q;
+  assign scan_rotate_o = rotate_q;
   assign timeout_step_o = timeout_q[3:0];
   assign timeout_shift_o = timeout_q[7:4];
   assign meandac_o = meandac_q;

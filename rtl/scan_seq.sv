@@ -19,7 +19,8 @@ module scan_seq (
   output logic [7:0]  trim_even_o,
   output logic [7:0]  trim_odd_o,
   output logic [5:0]  delay_o,
-  input  logic [5:0]  index_i,
+  input  logic        rotate_i,
+  output logic [5:0]  index_o,
   output logic [31:0] edges_o,
   output logic [23:0] errors_o
 );
@@ -28,6 +29,11 @@ module scan_seq (
 
   // Resolution of an edge search
   localparam point_t Resolution = 11'sd2;
+
+  // Entries of the result store, one a delay code
+  localparam int unsigned Entries = 64;
+  localparam int unsigned IndexWidth = $clog2(Entries);
+  localparam int unsigned CountWidth = $clog2(Entries + 1);
 
   typedef enum logic [2:0] {
     StIdle,
@@ -56,11 +62,17 @@ module scan_seq (
   logic [1:0][11:0] errors_q, errors_d;
   logic        done_q, done_d;
 
-  // Results, one entry a delay code
-  logic [31:0] edges_q [64];
-  logic [23:0] result_errors_q [64];
-  logic [63:0] stored_q;
+  // Result store, a ring of entries with the head at 0 and no read multiplexer. Entry i holds delay code
+  // index_q + i, and a code holds a result of the last scan if it is below count_q.
+  logic [55:0] entries_q [Entries];
+  logic [55:0] entry;
+  logic [IndexWidth-1:0] index_q, index_d;
+  logic [CountWidth-1:0] count_q, count_d;
+  logic        begin_scan;
   logic        store;
+  logic        rotate;
+  logic        shift;
+  logic        head_valid;
 
   logic [1:0][10:0] probe;
   logic [1:0]  active;
@@ -88,11 +100,13 @@ module scan_seq (
     trim_d = trim_q;
     errors_d = errors_q;
     done_d = 1'b0;
+    begin_scan = 1'b0;
     store = 1'b0;
 
     unique case (state_q)
       StIdle: begin
         if (start_i) begin
+          begin_scan = 1'b1;
           centre_d[0] = from_signed(trim_even_i);
           centre_d[1] = from_signed(trim_odd_i);
           home_d = delay_i;
@@ -190,7 +204,28 @@ module scan_seq (
     if (abort_i) begin
       state_d = StIdle;
       done_d = 1'b0;
+      begin_scan = 1'b0;
       store = 1'b0;
+    end
+  end
+
+  // Rotate the store by one on a read while idle, or push this delay code's entry in at the tail. The scan visits
+  // delay codes 0 to 63 in order from an empty store, so after a full scan the head is code 0 again.
+  assign rotate = rotate_i && (state_q == StIdle) && !done_q && !begin_scan;
+  assign shift = store || rotate;
+  assign entry = {errors_q[1], errors_q[0], lower_edge[1], upper_q[1], lower_edge[0], upper_q[0]};
+
+  always_comb begin
+    index_d = index_q;
+    count_d = count_q;
+    if (begin_scan) begin
+      index_d = '0;
+      count_d = '0;
+    end else if (shift) begin
+      index_d = index_q + 1'b1;
+      if (store && (count_q != CountWidth'(Entries))) begin
+        count_d = count_q + 1'b1;
+      end
     end
   end
 
@@ -226,22 +261,28 @@ module scan_seq (
     end
   end
 
-  // Store each delay code's edges and centre errors. The entries have no reset, to keep them small, so an entry
-  // reads as zero until a scan has stored it.
+  // Move every entry one place to the head. The entries have no reset, to keep them small, so the count masks
+  // the codes that the last scan has not stored.
   always_ff @(posedge clk_i) begin
-    if (store) begin
-      edges_q[delay_q] <= {lower_edge[1], upper_q[1], lower_edge[0], upper_q[0]};
-      result_errors_q[delay_q] <= {errors_q[1], errors_q[0]};
+    if (shift) begin
+      for (int i = 0; i < Entries - 1; i++) begin
+        entries_q[i] <= entries_q[i + 1];
+      end
+      entries_q[Entries - 1] <= store ? entry : entries_q[0];
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      stored_q <= '0;
-    end else if (store) begin
-      stored_q[delay_q] <= 1'b1;
+      index_q <= '0;
+      count_q <= '0;
+    end else begin
+      index_q <= index_d;
+      count_q <= count_d;
     end
   end
+
+  assign head_valid = CountWidth'(index_q) < count_q;
 
   assign busy_o = (state_q != StIdle) || done_q;
   assign done_o = done_q;
@@ -252,7 +293,8 @@ module scan_seq (
   assign trim_even_o = trim_q[0];
   assign trim_odd_o = trim_q[1];
   assign delay_o = delay_q;
-  assign edges_o = stored_q[index_i] ? edges_q[index_i] : '0;
-  assign errors_o = stored_q[index_i] ? result_errors_q[index_i] : '0;
+  assign index_o = index_q;
+  assign edges_o = head_valid ? entries_q[0][31:0] : '0;
+  assign errors_o = head_valid ? entries_q[0][55:32] : '0;
 
 endmodule

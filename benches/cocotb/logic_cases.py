@@ -140,14 +140,21 @@ async def read_scan(dut, host, codes):
     scan_status = (await host.read(STATUS) >> 9) & 3
     assert scan_status == 2, f"the scan ended in scan status {scan_status}, not done"
     assert read_codes(dut)["delay"] == codes["delay"], "the scan did not return to the trained delay code"
+    # Read the store in order, each read of SCAN_ERRORS moving it on by one, and once more to see it wrap
     scan = np.zeros((64, 2, 3), dtype=int)
+    first_edges = None
     for delay in range(64):
-        assert await host.write(SCAN_INDEX, delay) == 0
+        index = await host.read(SCAN_INDEX)
+        assert index == delay, f"read {delay} of the scan's store shows delay code {index}"
         edges = await host.read(SCAN_EDGES)
         errors = await host.read(SCAN_ERRORS)
+        first_edges = edges if delay == 0 else first_edges
         for slicer in (0, 1):
             scan[delay, slicer] = (signed(edges >> (16 * slicer), 8), signed(edges >> (16 * slicer + 8), 8),
                                    (errors >> (16 * slicer)) & 0xFFF)
+    index, edges = await host.read(SCAN_INDEX), await host.read(SCAN_EDGES)
+    assert (index, edges) == (0, first_edges), \
+        f"the 65th read of the scan's store shows delay code {index} and edges {edges:#x}, not code 0's"
     return scan
 
 
@@ -386,6 +393,82 @@ async def light_lost_before_a_checker_restart(dut):
         result = decoded(await task, folder(), "light_restart")
         return ends_in(result, {(NO_SIGNAL, 3), (LOCK_LOST, 3)})
     await checked(dut, "light lost before a restart of the checker", body)
+
+
+# STATUS bits of the checker and the signal monitor (the register guide)
+LOCKED, SIGNAL, LOSS_OF_LOCK, LOSS_OF_SIGNAL = 1 << 11, 1 << 12, 1 << 17, 1 << 18
+LOSSES = LOSS_OF_LOCK | LOSS_OF_SIGNAL
+# Cycles the trained lane runs in the dark, then with its light back before the loss bits are cleared: the model's
+# slowest poles leave a tail of about 2 us, and two windows of the signal monitor take 256 cycles
+DARK_CYCLES = 1000
+RETURN_CYCLES = 5000
+CLEARED_CYCLES = 300
+
+
+@case_test
+async def light_lost_after_training(dut):
+    async def body():
+        _, _, lane, host, result = await trained(dut, "light_after_done")
+        assert result["status"] == DONE, f"training ended in status {result['status_name']}, not done"
+        assert await host.write(STATUS, LOSSES) == 0, "the write to clear the loss bits was refused"
+        before = await host.read(STATUS)
+        assert before & (LOCKED | SIGNAL) == LOCKED | SIGNAL, f"STATUS {before:#x} lacks LOCKED or SIGNAL"
+        assert not before & LOSSES, f"STATUS {before:#x} holds a loss bit with the light on"
+        errors = await host.read(ERRORS_EVEN) + await host.read(ERRORS_ODD)
+        words = await host.read(WORDS)
+
+        lane.model.set_input(light=False)
+        dut._log.info(f"case: the light goes out after training, for {DARK_CYCLES} cycles")
+        await ClockCycles(dut.clk500_i, DARK_CYCLES)
+        dark = await host.read(STATUS)
+        errors = await host.read(ERRORS_EVEN) + await host.read(ERRORS_ODD) - errors
+        words = await host.read(WORDS) - words
+        seeded = int(dut.u_prbs_chk.state_q.value) != 2
+        dut._log.info(f"case: STATUS {before:#x} before and {dark:#x} in the dark, {errors} errors in {words} words")
+        assert dark & 0xF == DONE, f"the training's status moved to {dark & 0xF}"
+        assert not dark & LOCKED, "LOCKED stayed 1 in the dark"
+        assert not dark & SIGNAL, "SIGNAL stayed 1 in the dark"
+        assert dark & LOSS_OF_LOCK and dark & LOSS_OF_SIGNAL, f"a loss bit is not set in the dark: {dark:#x}"
+        assert not seeded, "the checker was seeded again"
+        assert await host.write(STATUS, 0) == 0 and await host.read(STATUS) & LOSSES == LOSSES, \
+            "writing 0 cleared a loss bit"
+
+        lane.model.set_input(light=True)
+        await ClockCycles(dut.clk500_i, RETURN_CYCLES)
+        back = await host.read(STATUS)
+        assert back & LOSSES == LOSSES, f"a loss bit cleared itself when the light came back: {back:#x}"
+        assert await host.write(STATUS, LOSSES) == 0, "the write to clear the loss bits was refused"
+        await ClockCycles(dut.clk500_i, CLEARED_CYCLES)
+        cleared = await host.read(STATUS)
+        dut._log.info(f"case: STATUS {back:#x} with the light back, {cleared:#x} after writing 1 to the loss bits")
+        assert not cleared & LOSSES, f"a loss bit did not clear with the light back: {cleared:#x}"
+        return {"status_before": before, "status_dark": dark, "status_light_back": back, "status_cleared": cleared,
+                "dark_error_ratio": errors / (32 * max(words, 1)), "relocked": bool(cleared & LOCKED)}
+    await checked(dut, "light lost after training", body)
+
+
+async def light_lost_at_step(dut, step):
+    name = training.STEP_NAMES[step]
+
+    async def body():
+        _, conditions, lane, host = await lane_with(dut)
+        task = cocotb.start_soon(run_training(dut, lane, host, conditions["limit_us"]))
+        assert await wait_for_step(dut, step), f"training ended before step {name}"
+        lane.model.set_input(light=False)
+        dut._log.info(f"case: the light goes out as step {name} begins")
+        result = decoded(await task, folder(), f"light_step_{name}")
+        return ends_in(result, {(NO_SIGNAL, step)})
+    await checked(dut, f"light lost in step {name}", body)
+
+
+@case_test
+async def light_lost_in_the_ctle_search(dut):
+    await light_lost_at_step(dut, 5)
+
+
+@case_test
+async def light_lost_in_the_coarse_trims(dut):
+    await light_lost_at_step(dut, STEP_1B)
 
 
 @case_test

@@ -177,6 +177,23 @@ async def no_light_reads_as_no_signal(dut):
 
 
 @cocotb.test()
+async def light_lost_before_the_coarse_trims_reads_no_signal(dut):
+    dut._log.info("offset_cal: step 1b with the light lost after step 1, then with it on")
+    plant = ChainPlant(mean_centre=220, offset_zero=12, trim_centres=(-14, 14))
+    windows = await setup(dut, plant)
+    await run_op(dut, windows, OP_ZERO)
+    await run_op(dut, windows, OP_COARSE_MEAN)
+    assert flags(dut) == (0, 0)
+    plant.light = False
+    requests = await run_op(dut, windows, OP_COARSE_TRIM)
+    assert flags(dut)[1] == 1, f"a dark first probe of the coarse trims gave the flags {flags(dut)}"
+    assert len(requests) == 8, "the search must still run to its end"
+    plant.light = True
+    await run_op(dut, windows, OP_COARSE_TRIM)
+    assert flags(dut) == (0, 0), f"with the light on, the coarse trims gave the flags {flags(dut)}"
+
+
+@cocotb.test()
 async def trim_beyond_its_range_ends_on_a_rail(dut):
     dut._log.info("offset_cal: step 1b with slicer O's offset past its trim")
     windows = await setup(dut, ChainPlant(offset_zero=0, trim_centres=(10, -190)))

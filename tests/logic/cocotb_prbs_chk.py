@@ -8,6 +8,8 @@ from logic_bench import prbs_bits, reset, slicer_count, start_clock, words_from_
 
 # The test build saturates its counters at 10 bits
 COUNT_MAX = 1023
+# Errored words in a row that drop the lock flag, and error-free words in a row that raise it again
+BURST_WORDS = 16
 
 
 class Feed:
@@ -221,10 +223,89 @@ async def reseed_recovers_from_a_slip(dut):
     await feed.settle()
     slipped = sum(errors(dut))
     assert slipped > 200, f"a slip gave only {slipped} errors"
-    assert int(dut.locked_o.value) == 1, "the checker must run free through a slip"
+    assert int(dut.locked_o.value) == 0, "twenty slipped words did not drop the lock flag"
     await feed.word(after[20], reseed=1)
     await feed.words(after[21:28])
     assert int(dut.locked_o.value) == 1, "no lock after the re-seed"
     await feed.words(after[28:180], clear=1)
     await feed.settle()
     assert errors(dut) == (0, 0), f"errors after the re-seed: {errors(dut)}"
+
+
+class LostPulses:
+    """Cycles in which lost_o is high, sampled on falling edges."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.count = 0
+        cocotb.start_soon(self.run())
+
+    async def run(self):
+        while True:
+            await FallingEdge(self.dut.clk_i)
+            self.count += int(self.dut.lost_o.value)
+
+
+@cocotb.test()
+async def burst_of_errored_words_drops_the_flag_without_a_reseed(dut):
+    dut._log.info(f"prbs_chk: {BURST_WORDS - 1} errored words keep the lock flag, {BURST_WORDS} drop it")
+    feed = await setup(dut)
+    pulses = LostPulses(dut)
+    words = words_from_bits(prbs_bits(7, 32 * 120, state=0x4d))
+    await feed.words(words[:10])
+    assert int(dut.locked_o.value) == 1, "PRBS7 did not lock within 10 words"
+
+    # Each flag is read as a word goes in, so it counts the words before that one
+    flags = []
+    for index in range(10, 30):
+        flip = 1 << (index % 32) if index < 10 + BURST_WORDS - 1 else 0
+        await feed.word(words[index] ^ flip)
+        flags.append(int(dut.locked_o.value))
+    assert all(flags), f"{BURST_WORDS - 1} errored words and clean ones dropped the flag: {flags}"
+    assert pulses.count == 0, "lost_o pulsed with the flag still up"
+
+    # a burst of one too many
+    start = 30
+    flags = []
+    for index in range(BURST_WORDS + 2):
+        await feed.word(words[start + index] ^ (1 << (2 * index % 32)))
+        flags.append(int(dut.locked_o.value))
+    dut._log.info(f"prbs_chk: lock flag over the burst {flags}")
+    assert flags.index(0) == BURST_WORDS, f"the flag fell after {flags.index(0)} errored words"
+
+    # the prediction ran free through the burst: clean words read no error at once, with no seeding
+    start += BURST_WORDS + 2
+    flags = []
+    for index in range(BURST_WORDS + 2):
+        await feed.word(words[start + index], clear=int(index == 0))
+        flags.append(int(dut.locked_o.value))
+    await feed.settle()
+    assert errors(dut) == (0, 0), f"clean words after the burst read {errors(dut)} errors, so the checker re-seeded"
+    dut._log.info(f"prbs_chk: lock flag over the clean words after the burst {flags}")
+    assert flags.index(1) == BURST_WORDS, f"the flag rose again after {flags.index(1)} clean words"
+    assert pulses.count == 1, f"lost_o pulsed {pulses.count} times for one burst"
+
+
+@cocotb.test()
+async def light_lost_drops_the_flag_and_a_reseed_does_not_pulse_lost(dut):
+    dut._log.info("prbs_chk: a dead input drops the flag; a re-seed of a locked checker does not count as lost")
+    feed = await setup(dut)
+    pulses = LostPulses(dut)
+    words = words_from_bits(prbs_bits(7, 32 * 60, state=0x19))
+    await feed.words(words[:10])
+    assert int(dut.locked_o.value) == 1
+    flags = []
+    for _ in range(BURST_WORDS + 4):
+        await feed.word(0)
+        flags.append(int(dut.locked_o.value))
+    assert flags.index(0) == BURST_WORDS and pulses.count == 1, \
+        f"a dead input gave the flags {flags} and {pulses.count} pulses"
+    assert int(dut.state_q.value) == 2, "the checker left its free-running state on a dead input"
+    await feed.word(words[20], reseed=1)
+    await feed.words(words[21:30])
+    assert int(dut.locked_o.value) == 1, "no lock after the re-seed"
+    await feed.word(words[30], reseed=1)
+    await feed.settle()
+    assert int(dut.locked_o.value) == 0, "a re-seed left the flag up"
+    await feed.words(words[31:40])
+    assert int(dut.locked_o.value) == 1 and pulses.count == 1, f"a re-seed pulsed lost_o ({pulses.count} pulses)"

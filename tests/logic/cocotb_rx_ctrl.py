@@ -18,6 +18,9 @@ TRAIN_LIMIT = 50000
 SCAN_LIMIT = 151840
 # Errors of a 64-word window that still count as open
 SHORT_OPEN_ERRORS = 4
+# StJudge in the order of rx_ctrl's state_e, and trims that the offset calibration hands over
+ST_JUDGE = 6
+CAL_TRIMS = (37, -5)
 
 CAL_STEP = {OP_ZERO: 0, OP_COARSE_MEAN: 1, OP_COARSE_TRIM: STEP_1B, OP_FINE_MEAN: 3}
 
@@ -61,6 +64,7 @@ class StandIns:
         self.delays = set()
         self.stalled = False
         self.aborted = 0
+        self.judged_trims = []
 
     def restart(self, case):
         """Forget the last training and answer the next one from case, the searches idle as after an abort."""
@@ -77,6 +81,7 @@ class StandIns:
         self.busy_ended = None
         self.ctle_codes = set()
         self.delays = set()
+        self.judged_trims = []
 
     def step(self):
         return int(self.dut.step_o.value)
@@ -201,6 +206,9 @@ class StandIns:
         dut = self.dut
         short = int(dut.win_short_o.value)
         reseed = int(dut.win_reseed_o.value)
+        judging = int(dut.state_q.value) == ST_JUDGE
+        if judging:
+            self.judged_trims.append(tuple(to_signed(int(trim.value), 8) for trim in (dut.trim_even_o, dut.trim_odd_o)))
         if self.case.stall == step and short:
             self.stalled = True
             return
@@ -212,7 +220,7 @@ class StandIns:
                 passed = attempt == self.case.lock
                 self.locked = self.locked or passed
                 ones = self.case.judge_ones
-            elif step == 2 and not self.locked:
+            elif judging:
                 self.calls.append(("judge",))
                 passed, ones = False, self.case.judge_ones
             else:
@@ -247,6 +255,8 @@ async def setup(dut, case=None):
         getattr(dut, name).value = 0
     dut.win_ones_even_i.value = 1032
     dut.win_ones_odd_i.value = 1032
+    dut.cal_trim_even_i.value = from_signed(CAL_TRIMS[0], 8)
+    dut.cal_trim_odd_i.value = from_signed(CAL_TRIMS[1], 8)
     await reset(dut)
     stand_ins = StandIns(dut, case or Case())
     cocotb.start_soon(stand_ins.run())
@@ -393,6 +403,46 @@ async def failing_searches_end_in_their_status(dut):
         dut._log.info(f"rx_ctrl: search flags {flags}")
         _, status, step = await train(dut, stand_ins, Case(flags=flags))
         assert (status, step) == (expected_status, expected_step), f"{flags}: status {status} in step {step}"
+
+
+@cocotb.test()
+async def a_dark_input_comes_before_a_failing_verdict(dut):
+    cases = [
+        ({STEP_1B: "rail"}, STEP_1B),
+        ({3: "rail"}, 3),
+        ({4: "rail"}, 4),
+        ({5: "no_eye"}, 5),
+        ({5: "rail"}, 5),
+        ({6: "rail"}, 6),
+    ]
+    stand_ins = await setup(dut)
+    for flags, expected_step in cases:
+        dut._log.info(f"rx_ctrl: search flags {flags}, then a judging window with 20 ones of each slicer")
+        _, status, step = await train(dut, stand_ins, Case(flags=flags, judge_ones=20))
+        assert (status, step) == (NO_SIGNAL, expected_step), f"{flags}: status {status} in step {step}"
+        assert stand_ins.calls[-1] == ("judge",), f"{flags}: no judging window ended the training"
+        assert stand_ins.judged_trims == [(0, 0)], f"{flags}: judged at trims {stand_ins.judged_trims}"
+        trims = (to_signed(int(dut.trim_even_o.value), 8), to_signed(int(dut.trim_odd_o.value), 8))
+        assert trims == CAL_TRIMS, f"{flags}: the trims read {trims} after the judging window"
+    dut._log.info("rx_ctrl: the offset and coarse mean searches keep their own verdicts, the input shorted in step 0, "
+                  "and the coarse trims' own test of the dark needs no window")
+    for flags, expected in (({0: "rail"}, (OFFSET_RAIL, 0)), ({1: "rail"}, (MEAN_RAIL, 1)),
+                            ({STEP_1B: "no_signal"}, (NO_SIGNAL, STEP_1B))):
+        _, status, step = await train(dut, stand_ins, Case(flags=flags, judge_ones=20))
+        assert (status, step) == expected, f"{flags}: status {status} in step {step}"
+        assert ("judge",) not in stand_ins.calls, f"{flags}: a judging window ran"
+
+
+@cocotb.test()
+async def the_judging_window_is_not_a_step_time_out(dut):
+    limit = STEP_LIMITS[4]
+    dut._log.info(f"rx_ctrl: a trim search that rails 10 cycles before step 4's time-out of {limit} cycles")
+    case = Case(flags={4: "rail"}, duration=lambda step: limit - 10 if step == 4 else 10)
+    stand_ins, status, step = await train(dut, await setup(dut), case)
+    took = stand_ins.busy_ended - stand_ins.step_began[4]
+    dut._log.info(f"rx_ctrl: status {status} in step {step} after {took} cycles of step 4")
+    assert took > limit, "the case must run past the step's time-out to test it"
+    assert (status, step) == (TRIM_RAIL, 4), f"status {status} in step {step}"
 
 
 @cocotb.test()

@@ -9,9 +9,11 @@ from cocotb.utils import get_sim_time
 from logic_bench import prbs_bits, to_signed
 from logic_time import step_of, worst_case
 
-COMMAND, CHECKER, STATUS = 0x00, 0x04, 0x08
+COMMAND, CHECKER, STATUS, ERRORS_EVEN = 0x00, 0x04, 0x08, 0x20
 CODES_A, CODES_B, TRAIN_TIME, SCAN_INDEX, SCAN_EDGES, SCAN_ERRORS = 0x18, 0x1C, 0x2C, 0x38, 0x3C, 0x40
 DONE, NO_SIGNAL, NO_EYE, LOCK_LOST = 2, 3, 7, 8
+LOCKED, SIGNAL, LOSS_OF_LOCK, LOSS_OF_SIGNAL = 1 << 11, 1 << 12, 1 << 17, 1 << 18
+STEP_1B = 8
 CLK500_NS = 2.0
 
 
@@ -354,7 +356,7 @@ async def scan_draws_the_eye(dut):
     assert (await host.read(STATUS) >> 9) & 3 == 2, "the scan did not end"
     opened = closed = 0
     for delay in range(64):
-        assert await host.write(SCAN_INDEX, delay) == 0
+        assert await host.read(SCAN_INDEX) == delay, "the scan's store did not read its delay codes in order"
         edges = await host.read(SCAN_EDGES)
         errors = await host.read(SCAN_ERRORS)
         upper, lower = to_signed(edges & 0xFF, 8), to_signed((edges >> 8) & 0xFF, 8)
@@ -367,3 +369,61 @@ async def scan_draws_the_eye(dut):
             assert errors & 0xFFF > 100, f"delay {delay} lies between eyes and read {errors & 0xFFF} errors"
     assert opened > 20 and closed > 10
     assert read_codes(dut)["delay"] == codes["delay"], "the scan did not return to the trained delay"
+
+
+@cocotb.test()
+async def light_lost_after_training_drops_lock_and_sets_the_loss_bits(dut):
+    dut._log.info("rx_logic: train to done, then the light goes out")
+    plant = LanePlant(phase=7)
+    host = await setup(dut, plant)
+    await check_trained(dut, host, plant)
+    assert await host.write(STATUS, LOSS_OF_LOCK | LOSS_OF_SIGNAL) == 0
+    before = await host.read(STATUS)
+    assert before & (LOCKED | SIGNAL) == LOCKED | SIGNAL, f"STATUS {before:#x} after training"
+    assert before & (LOSS_OF_LOCK | LOSS_OF_SIGNAL) == 0, f"STATUS {before:#x} holds a loss with the light on"
+    errors = await host.read(ERRORS_EVEN)
+    plant.light = False
+    await ClockCycles(dut.clk500_i, 400)
+    after = await host.read(STATUS)
+    climbed = await host.read(ERRORS_EVEN) - errors
+    dut._log.info(f"rx_logic: STATUS {before:#x} before and {after:#x} after, {climbed} more errors of slicer E")
+    assert after & 0xF == DONE, "the training's status changed"
+    assert not after & LOCKED and not after & SIGNAL, f"LOCKED or SIGNAL stayed up: {after:#x}"
+    assert after & LOSS_OF_LOCK and after & LOSS_OF_SIGNAL, f"a loss bit is not set: {after:#x}"
+    assert int(dut.u_prbs_chk.state_q.value) == 2, "the checker was seeded again"
+    # a dead input against the free-running prediction errs in about half of slicer E's 16 bits a word
+    assert climbed > 4 * 400, f"the errors climbed by only {climbed} in 400 words"
+
+    dut._log.info("rx_logic: the bits stay through a write of 0, then the light returns and 1 clears them")
+    assert await host.write(STATUS, 0) == 0
+    assert await host.read(STATUS) & (LOSS_OF_LOCK | LOSS_OF_SIGNAL) == LOSS_OF_LOCK | LOSS_OF_SIGNAL
+    plant.light = True
+    await ClockCycles(dut.clk500_i, 400)
+    assert await host.write(STATUS, LOSS_OF_LOCK | LOSS_OF_SIGNAL) == 0
+    await ClockCycles(dut.clk500_i, 400)
+    cleared = await host.read(STATUS)
+    dut._log.info(f"rx_logic: STATUS {cleared:#x} with the light back and the bits cleared")
+    assert cleared & (LOSS_OF_LOCK | LOSS_OF_SIGNAL) == 0, f"a loss bit did not clear: {cleared:#x}"
+    assert cleared & (LOCKED | SIGNAL) == LOCKED | SIGNAL, f"no lock or signal with the light back: {cleared:#x}"
+
+
+async def light_lost_in_step(dut, lost_step):
+    plant = LanePlant(phase=7)
+    host = await setup(dut, plant)
+
+    def lose_light(step):
+        if step == lost_step:
+            plant.light = False
+    status, step, _ = await train(dut, host, watch=lose_light)
+    dut._log.info(f"rx_logic: light lost in step {lost_step}, status {status} in step {step}")
+    assert (status, step) == (NO_SIGNAL, lost_step), f"status {status} in step {step}"
+
+
+@cocotb.test()
+async def light_lost_in_the_coarse_trims_reads_no_signal(dut):
+    await light_lost_in_step(dut, STEP_1B)
+
+
+@cocotb.test()
+async def light_lost_in_the_ctle_search_reads_no_signal(dut):
+    await light_lost_in_step(dut, 5)

@@ -1,4 +1,4 @@
-"""Counting window and delay line control."""
+"""Counting window, delay line control and signal monitor."""
 from logic_build import check
 
 
@@ -8,3 +8,7 @@ def test_win_count():
 
 def test_delay_ctl():
     check("delay_ctl", "cocotb_delay_ctl", ["delay_ctl"], least_tests=4)
+
+
+def test_signal_monitor():
+    check("signal_monitor", "cocotb_signal_monitor", ["rx_pkg", "signal_monitor"], least_tests=4)

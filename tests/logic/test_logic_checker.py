@@ -3,4 +3,4 @@ from logic_build import check
 
 
 def test_prbs_chk():
-    check("prbs_chk", "cocotb_prbs_chk", ["rx_pkg", "prbs_chk"], least_tests=12, parameters={"CountWidth": 10})
+    check("prbs_chk", "cocotb_prbs_chk", ["rx_pkg", "prbs_chk"], least_tests=14, parameters={"CountWidth": 10})

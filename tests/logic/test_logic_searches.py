@@ -3,7 +3,7 @@ from logic_build import check
 
 
 def test_offset_cal():
-    check("offset_cal", "cocotb_offset_cal", ["rx_pkg", "offset_cal"], least_tests=11)
+    check("offset_cal", "cocotb_offset_cal", ["rx_pkg", "offset_cal"], least_tests=12)
 
 
 def test_ctle_search():
