@@ -195,7 +195,8 @@ Cw_dly63 dly63 0 {cw}
 .save v(ck) v(ckb) v(clk500) v(vdd) v(dly32) v(dly1)
 
 .control
-tran 1p 9.8n
+* The bench counts edges, and a 2 ps step gave the same slips as 1 ps at every corner.
+tran 1p 9.8n 0 2p
 echo "delaystep: run done, counting edges"
 
 * Find the supply and the rising edges of CK and of the 500 MHz clock, sample by sample

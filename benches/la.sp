@@ -131,7 +131,7 @@ echo "bandwidth_ghz = $&bandwidth_ghz"
 echo "input_cap_ff = $&capacitance_ff"
 
 echo "la bench: 16 Gb/s pattern"
-tran 0.5p 4n
+tran 1p 4n
 let outdiff = v(slicep)-v(slicen)
 let indiff = v(inp)-v(inn)
 let outcommon = (v(slicep)+v(slicen))/2

@@ -90,6 +90,12 @@ AFTER_WINDOW = 4e-3
 SETTLE_CYCLES = 1
 PROBE_CYCLES = 4
 
+# Operating point: source stepping finds it in about 80 iterations where gmin stepping takes 150 to 370, but where it
+# fails ngspice goes on to a transient start, so such a run is repeated with gmin stepping
+SOURCE_STEPPING = " gminsteps=0"
+GMIN_STEPPING = ""
+SOURCE_STEPPING_FAILED = r"source stepping failed"
+
 # The search of offset_cal for a trim: both ends, the midpoint and the resolution of a ones search
 TRIM_PASS_START = -128
 TRIM_FAIL_START = 128
@@ -293,8 +299,9 @@ def read_moments(cycles):
     return edges(cycles), edges(cycles) + READ_DELAY
 
 
-def cycles_deck(title, header, cells, copies, names, codes, inputs, la, output, step):
-    """Every seed's slicer at its trim code, each with its own input value a cycle."""
+def cycles_deck(title, header, cells, copies, names, codes, inputs, la, output, step, stepping=SOURCE_STEPPING):
+    """Every seed's slicer at its trim code, each with its own input value a cycle, with the given stepping for the
+    operating point."""
     seeds = sorted(codes)
     cycles = {len(inputs[seed]) for seed in seeds}
     if len(cycles) != 1:
@@ -312,7 +319,7 @@ def cycles_deck(title, header, cells, copies, names, codes, inputs, la, output, 
         copies,
         "",
         "* The devices' thermal nodes float with self-heating off; 1 Gohm on every node draws under 1 nA.",
-        ".option klu rshunt=1e9",
+        f".option klu rshunt=1e9{stepping}",
         "Vdd vdd 0 {vdd}",
         f"Vcommon common 0 {la['common']:.6g}",
         "* CK, CKB, and the 4 GHz clock of the first 1:2 cells, which in the lane follows CK, so that it follows the",
@@ -394,17 +401,38 @@ def run_cycles(folder, name, context, codes, inputs):
     header, cells, copies, names, la, step = context
     output = f"{name}.txt"
     settled = {seed: np.concatenate([np.full(SETTLE_CYCLES, values[0]), values]) for seed, values in inputs.items()}
-    deck, count = cycles_deck(f"Kauri slicer offset, {name}", header, cells, copies, names, codes, settled, la,
-                              output, step)
     path = os.path.join(folder, output)
-    if os.path.exists(path):
-        os.remove(path)
     start = cpu_seconds()
-    run_ngspice(folder, name, deck)
+    for stepping in (SOURCE_STEPPING, GMIN_STEPPING):
+        deck, count = cycles_deck(f"Kauri slicer offset, {name}", header, cells, copies, names, codes, settled, la,
+                                  output, step, stepping)
+        if os.path.exists(path):
+            os.remove(path)
+        if run_stepping(folder, name, deck, stepping == SOURCE_STEPPING):
+            break
+        print(f"offset: {name}, source stepping found no operating point, so the run is repeated with gmin stepping",
+              file=sys.stderr)
     print(f"offset: {name}, {count} cycles, {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
     sampled, decided = read_cycles(path, sorted(codes), count, float(os.environ["SIGNOFF_VDD"]))
     return ({seed: values[SETTLE_CYCLES:] for seed, values in sampled.items()},
             {seed: values[SETTLE_CYCLES:] for seed, values in decided.items()})
+
+
+def source_stepping_failed(text):
+    """Whether an ngspice log shows that source stepping found no operating point."""
+    return re.search(SOURCE_STEPPING_FAILED, text, re.IGNORECASE) is not None
+
+
+def run_stepping(folder, name, deck, repeatable):
+    """Run a deck, and return False where a repeatable run's source stepping failed, whatever came after it."""
+    try:
+        log = run_ngspice(folder, name, deck)
+    except ChainError:
+        with open(os.path.join(folder, f"{name}.log")) as handle:
+            if repeatable and source_stepping_failed(handle.read()):
+                return False
+        raise
+    return not (repeatable and source_stepping_failed(log))
 
 
 def read_cycles(path, seeds, count, vdd):

@@ -37,19 +37,29 @@ class ModelError(Exception):
 
 # Chain
 
-@njit
+# Numba's numpy error model leaves out the zero-division checks of the inner loops, none of whose divisors is zero
+@njit(error_model="numpy")
 def filter_step(section, value):
-    """One sample through a discretised rational: section is (a, b0, b1, c, d, state, last)."""
+    """One sample through a discretised rational: section is (a, b0, b1, c, d, state, last).
+
+    A real pole's state stays real, so it is stepped in real arithmetic, which gives the same bits faster."""
     a, b0, b1, c, direct, state, last = section
     output = direct * value
+    before = last[0]
     for k in range(a.shape[0]):
-        state[k] = a[k] * state[k] + b0[k] * last[0] + b1[k] * value
-        output += (c[k] * state[k]).real
+        pole = a[k]
+        if pole.imag == 0.0:
+            real = pole.real * state[k].real + b0[k].real * before + b1[k].real * value
+            state[k] = real
+            output += c[k].real * real
+        else:
+            state[k] = pole * state[k] + b0[k] * before + b1[k] * value
+            output += (c[k] * state[k]).real
     last[0] = value
     return output
 
 
-@njit
+@njit(error_model="numpy")
 def curve(table, value):
     """A static curve on a uniform grid: table is (first x, x step, y values), held at its ends."""
     first, spacing, values = table
@@ -63,7 +73,7 @@ def curve(table, value):
     return values[index] + (values[index + 1] - values[index]) * fraction
 
 
-@njit
+@njit(error_model="numpy")
 def run_chain(first_sample, count, step, data_start, edge, levels, first_bit, idle, noise, noise_filter, tia_offset,
               dac_current, ctle_offset, la_input, ctle_share, weight, detector, tia_low, tia_high, ctle, first_stage,
               second_stage, first_curve, second_curve, tap, output):
@@ -105,7 +115,7 @@ def run_chain(first_sample, count, step, data_start, edge, levels, first_bit, id
         output[n] = la if tap else slicer
 
 
-@njit
+@njit(error_model="numpy")
 def slice_words(history, origin, first_cycle, count, instants, jitter, noise, thresholds, resolvable, coins,
                 samples_per_cycle):
     """Pack E and O decisions into d16 words: bit 2j is E at the word's j-th CK cycle, bit 2j + 1 the O after it.
@@ -291,16 +301,23 @@ class LaneModel:
             weight = self.mean_weight()
             tia_delay = (1 - weight) * parameters.tia[0].delay + weight * parameters.tia[1].delay
             rise, complement = clock_phases(parameters, self.codes["delay"])
+            delay = (parameters.detector.delay + tia_delay + parameters.ctle[self.codes["ctle"]].delay
+                     + parameters.la_first.delay + parameters.la_second_limiting.delay + parameters.delay_correction)
+            # sampling instants of cycle 0 in samples of the chain, which runs ahead of the slicers by its delay
+            instants = (np.array([rise, complement]) + parameters.aperture - delay) / self.step
             self.derived = {
                 "weight": weight,
-                "delay": (parameters.detector.delay + tia_delay + parameters.ctle[self.codes["ctle"]].delay
-                          + parameters.la_first.delay + parameters.la_second_limiting.delay
-                          + parameters.delay_correction),
+                "delay": delay,
                 "dac": self.dac_current(),
                 "la": self.la_input(),
                 "rise": rise,
                 "complement": complement,
                 "resolvable": 1e-3 * math.exp(-(UI - parameters.resolve_time) / parameters.resolve_tau),
+                "instants": instants,
+                "earliest": float(instants.min()),
+                "latest": float(instants.max()),
+                "thresholds": np.array([self.threshold(self.codes["trim_even"], self.offsets["slicer_even_mv"]),
+                                        self.threshold(self.codes["trim_odd"], self.offsets["slicer_odd_mv"])]),
             }
         return self.derived
 
@@ -428,28 +445,25 @@ class LaneModel:
             raise ModelError("ask for one word or more")
         if self.first_cycle is None:
             self.start()
+        if count <= BLOCK:
+            return self.block(count)
         return np.concatenate([self.block(min(BLOCK, count - done)) for done in range(0, count, BLOCK)])
 
     def block(self, count):
         settings = self.settings()
-        parameters = self.parameters
         first = self.first_cycle + WORD_CYCLES * self.word
-        # sampling instants of cycle 0 in samples of the chain, which runs ahead of the slicers by its delay
-        instants = (np.array([settings["rise"], settings["complement"]]) + parameters.aperture
-                    - settings["delay"]) / self.step
         draws = 2 * WORD_CYCLES * count
         jitter = self.random.standard_normal(draws) * (self.noise["jitter_ps"] * 1e-12 / self.step)
         noise = self.random.standard_normal(draws) * (self.noise["slicer_mv"] * 1e-3)
         coins = self.random.random(draws)
-        last = (first + WORD_CYCLES * count - 1) * SAMPLES_PER_CYCLE + instants.max() + np.abs(jitter).max()
+        reach = float(np.abs(jitter).max())
+        last = (first + WORD_CYCLES * count - 1) * SAMPLES_PER_CYCLE + settings["latest"] + reach
         self.advance(int(math.ceil(last)) + 2)
         origin = self.history_start
-        if (first * SAMPLES_PER_CYCLE + instants.min() - np.abs(jitter).max() - origin) < 0:
+        if (first * SAMPLES_PER_CYCLE + settings["earliest"] - reach - origin) < 0:
             raise ModelError("a sampling instant lies before the kept samples")
-        thresholds = np.array([self.threshold(self.codes["trim_even"], self.offsets["slicer_even_mv"]),
-                               self.threshold(self.codes["trim_odd"], self.offsets["slicer_odd_mv"])])
-        words = slice_words(self.history, origin, first, count, instants, jitter, noise, thresholds,
-                            settings["resolvable"], coins, float(SAMPLES_PER_CYCLE))
+        words = slice_words(self.history, origin, first, count, settings["instants"], jitter, noise,
+                            settings["thresholds"], settings["resolvable"], coins, float(SAMPLES_PER_CYCLE))
         self.word += count
         return words
 

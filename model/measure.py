@@ -39,6 +39,7 @@ CLOCK_RUN = 6 * 2 * UI
 DATAPATH_STEP = 2e-12
 LEAK_STEP = 20e-6
 LEAK_SWING_LEAST = 1e-3
+MEANDAC_RUN = 32
 
 # Lines of an operating point that failed, which a retried analysis leaves behind it
 RETRIED_FAILURE = [
@@ -525,7 +526,9 @@ def front_end_deck(header, netlist, codes):
     text = preamble("Kauri front end, small signal", header, netlist)
     text += f".param code={LA_CODE} iphoto=150u dac={codes[0]}\n"
     text += front_end_circuit(netlist)
-    text += ".control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n"
+    # Newton's first try at each operating point, from zero or from the last one, fails at every corner before gmin
+    # stepping finds the point, so each one starts with gmin stepping
+    text += ".control\nset num_threads=1\noption noopiter\n" + "\n".join(control) + "\n.endc\n.end\n"
     return text
 
 
@@ -592,8 +595,11 @@ def meandac_deck(header, netlist):
           for net in unused_bias_outputs(netlist, ("ibdac", "vb1", "vb2"))],
         ".options itl1=500 itl2=500",
         ".control", "set num_threads=1",
-        "dc vdacvalue 0 511 1",
-        "wrdata meandac.txt i(vdacsense)",
+        # A sweep point where a high code bit flips often fails its 500 iterations and falls back to gmin stepping,
+        # so each run of 32 codes starts from gmin stepping and appends its currents
+        "option noopiter", "set appendwrite",
+        *[line for first in range(0, 512, MEANDAC_RUN)
+          for line in (f"dc vdacvalue {first} {first + MEANDAC_RUN - 1} 1", "wrdata meandac.txt i(vdacsense)")],
         ".endc",
         ".end",
     ]) + "\n"
@@ -608,6 +614,9 @@ def unused_bias_outputs(netlist, used):
 
 def measure_front_end(folder, header, netlist, cpu):
     """Mean DAC, then the front end at the codes nearest 150 and 300 uA."""
+    # the deck appends to its data file, so a file of an earlier run must go first
+    if os.path.exists(os.path.join(folder, "meandac.txt")):
+        os.remove(os.path.join(folder, "meandac.txt"))
     run_deck(folder, "meandac", meandac_deck(header, netlist), cpu)
     current = code_sweep(os.path.join(folder, "meandac.txt"), np.arange(512))
     chosen = [int(np.argmin(np.abs(current - target))) for target in (150e-6, 300e-6)]

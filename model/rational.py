@@ -215,12 +215,17 @@ def fit_rational(frequency, response, order, name, delay_limit=0.0, band=None, q
         inside = (frequency >= band[0]) & (frequency <= band[1])
         frequency, response = frequency[inside], response[inside]
 
+    tried = {}
+
     def attempt(delay):
-        shifted = response * np.exp(2j * np.pi * frequency * delay)
-        poles, residues, direct = vector_fit(frequency, shifted, order)
-        model = Rational(poles, residues, direct, delay, name)
-        errors = relative_errors(model, frequency, response)
-        return model, float(np.sqrt(np.mean(errors ** 2))), float(errors.max())
+        # the search may ask for a delay again, and the chosen one is asked for last
+        if delay not in tried:
+            shifted = response * np.exp(2j * np.pi * frequency * delay)
+            poles, residues, direct = vector_fit(frequency, shifted, order)
+            model = Rational(poles, residues, direct, delay, name)
+            errors = relative_errors(model, frequency, response)
+            tried[delay] = model, float(np.sqrt(np.mean(errors ** 2))), float(errors.max())
+        return tried[delay]
 
     if delay_limit > 0:
         # coarse grid, then a bounded search around the best point

@@ -42,6 +42,23 @@ def test_fit_recovers_a_known_rational_and_delay():
     assert np.allclose(np.sort(-model.poles.real), np.sort(2 * np.pi * POLES), rtol=1e-4)
 
 
+def test_fit_solves_each_delay_it_tries_once(monkeypatch):
+    from model import rational
+    solved = []
+
+    class Counted(rational.Rational):
+        def __init__(self, *values):
+            super().__init__(*values)
+            solved.append(self.delay)
+
+    monkeypatch.setattr(rational, "Rational", Counted)
+    model = fit_rational(FREQUENCY, known_response(FREQUENCY), 6, "counted", delay_limit=20e-12)
+    assert_recovers(model)
+    # the 11 grid points and the bounded search, with no delay solved twice
+    assert 11 < len(solved) < 45
+    assert len(set(solved)) == len(solved)
+
+
 def test_a_doubled_gain_fails_the_known_answer():
     model = fit_rational(FREQUENCY, 2 * known_response(FREQUENCY), 6, "doubled", delay_limit=20e-12)
     assert model.dc_gain() == pytest.approx(2 * GAIN, rel=1e-3)
@@ -67,6 +84,26 @@ def test_missing_or_garbled_data_fail():
         fit_rational(FREQUENCY[::-1], response[::-1], 6, "reversed")
     with pytest.raises(FitError):
         fit_rational(FREQUENCY, response[:-1], 6, "unequal")
+
+
+def test_filter_step_gives_the_complex_recursion_bit_for_bit():
+    # two real poles, one of them with a complex residue, and a complex pair
+    poles = np.array([complex(-2e10, 0.0), complex(-6e10, 0.0), complex(-3e10, 5e10)])
+    residues = np.array([complex(1e10, 0.0), complex(2e10, 3e9), complex(4e10, -1e10)])
+    part = section(Rational(poles, residues, 0.02, 0.0), 6.25e-11 / 32)
+    a, b0, b1, c, direct = (np.array(value, copy=True) for value in part[:5])
+    drive = np.random.default_rng(3).standard_normal(500)
+    state = np.zeros(len(a), dtype=complex)
+    last = 0.0
+    expected = []
+    for value in drive:
+        output = direct * value
+        for k in range(len(a)):
+            state[k] = a[k] * state[k] + b0[k] * last + b1[k] * value
+            output += (c[k] * state[k]).real
+        last = value
+        expected.append(output)
+    assert np.array_equal([filter_step(part, value) for value in drive], expected)
 
 
 def test_discretised_step_matches_the_continuous_one():

@@ -355,6 +355,21 @@ def test_front_end_deck_retries_each_analysis_on_the_other_solver(tmp_path):
     assert control.rindex("alter vautozero = 0") > control.index("alter vautozero = $supply")
     assert len(re.findall(r'^echo "autozero_(on|off)_(up|down|points) = ', control, re.MULTILINE)) == 6
     assert re.search(r"^dc voffsetvalue -128 127 1$", control, re.MULTILINE)
+    # every operating point starts with gmin stepping
+    assert lines.index("option noopiter") < analyses[0]
+
+
+def test_mean_dac_deck_sweeps_every_code_once_in_runs_that_append(tmp_path):
+    control = measure.meandac_deck("/corner/header.spice", cell_netlist(tmp_path)).split(".control")[1]
+    lines = control.splitlines()
+    sweeps = [index for index, line in enumerate(lines) if line.startswith("dc ")]
+    codes = []
+    for index in sweeps:
+        found = re.fullmatch(r"dc vdacvalue (\d+) (\d+) 1", lines[index])
+        assert found and lines[index + 1] == "wrdata meandac.txt i(vdacsense)"
+        codes += list(range(int(found.group(1)), int(found.group(2)) + 1))
+    assert codes == list(range(512))
+    assert lines.index("set appendwrite") < sweeps[0] and lines.index("option noopiter") < sweeps[0]
 
 
 def test_tia_noise_deck_has_no_la_and_runs_on_sparse(tmp_path):

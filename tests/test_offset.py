@@ -267,6 +267,15 @@ if deck.startswith("Kauri LA operating point"):
     print("la_common = 0.455")
     print("output_impedance_at_v(outp,outn) = 7.0e+02")
     sys.exit(0)
+stepping = "source" if re.search(r"^\.option .*\bgminsteps=0\b", deck, re.M) else "gmin"
+if MODE == "source_fails" and stepping == "source":
+    print("Warning: source stepping failed")
+    print("Note: Transient op started")
+if MODE == "no_op":
+    print("Warning: singular matrix:  check node xslicer1.tail")
+    print(f"Warning: {stepping} stepping failed")
+    print("Error: Transient op failed, timestep too small")
+    sys.exit(0)
 deck = re.sub(r"\n\+", " ", deck)
 grid, stop = [float(x) for x in re.search(r"^\.tran (\S+) (\S+)", deck, re.M).groups()]
 output, vectors = re.search(r"^wrdata (\S+) (.*)$", deck, re.M).groups()
@@ -281,6 +290,9 @@ for seed, bits in re.findall(r"^Xslicer(\d+) \S+ \S+ \S+ \S+ \S+ ((?:\S+ ){8})vd
     values = [y for x, y in zip(numbers[0::2], numbers[1::2]) if abs(x) < 1e5]
     edges = FIRST + PERIOD * np.arange(len(values))
     threshold = (seed - 16.5) * OFFSET_PER_SEED - code * LSB
+    # a transient start after failed source stepping leaves every slicer 5 mV off
+    if MODE == "source_fails" and stepping == "source":
+        threshold += 5e-3
     last = 0
     q = np.zeros(len(time))
     for edge, value in zip(edges, values):
@@ -338,6 +350,42 @@ def test_bench_gives_the_stand_in_slicers_offsets(tmp_path):
         assert f"seed {seed} slicer {'E' if seed % 2 else 'O'}:" in result.stderr
         assert f"code {code}," in result.stderr.split(f"seed {seed} slicer")[1].split("\n")[0]
     assert figures["cpu_s"] > 0
+
+
+def test_bench_repeats_a_run_whose_source_stepping_failed_with_gmin_stepping(tmp_path):
+    for name in ("clean", "fallback"):
+        (tmp_path / name).mkdir()
+    clean = printed(run_fake_bench(tmp_path / "clean", "clean").stdout)
+    result = run_fake_bench(tmp_path / "fallback", "source_fails")
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    for name in ("before_trim_mv", "after_trim_mv", "after_trim_worst_signed_mv", "before_trim_sigma_mv", "rails"):
+        assert figures[name] == clean[name], name
+    assert result.stderr.count("so the run is repeated with gmin stepping") == 10
+
+
+def test_bench_fails_when_neither_stepping_finds_the_operating_point(tmp_path):
+    result = run_fake_bench(tmp_path, "no_op")
+    assert result.returncode != 0
+    assert "Transient op failed" in result.stderr
+    assert "repeated with gmin stepping" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_source_stepping_failure_is_read_from_the_log():
+    assert offset.source_stepping_failed("Note: Starting source stepping\nWarning: source stepping failed\n")
+    assert not offset.source_stepping_failed("Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert not offset.source_stepping_failed("Warning: Dynamic gmin stepping failed\n")
+
+
+def test_each_run_asks_for_source_stepping_first_and_gmin_stepping_second():
+    decks = []
+    for stepping in (offset.SOURCE_STEPPING, offset.GMIN_STEPPING):
+        deck, _ = offset.cycles_deck("t", "h", "c", "", {1: "slicer_s1"}, {1: 0}, {1: np.zeros(3)},
+                                     {"source_ohms": 350.0, "common": 0.45}, "o.txt", 2e-12, stepping)
+        decks.append([line for line in deck.splitlines() if line.startswith(".option")])
+    assert decks[0] == [".option klu rshunt=1e9 gminsteps=0"]
+    assert decks[1] == [".option klu rshunt=1e9"]
 
 
 def test_bench_fails_when_ngspice_aborts_with_exit_code_zero(tmp_path):
