@@ -210,6 +210,43 @@ def divider_errors(time, waves, level):
     return errors
 
 
+def divider_delays(time, waves, level):
+    """Least and greatest time from clk1g falling to clk500 rising, once the dividers run."""
+    edges, rising = crossings(time, waves["v(clk1g)"], level)
+    falls = edges[~rising]
+    divided, divided_rising = crossings(time, waves["v(clk500)"], level)
+    delays = []
+    for rise in divided[divided_rising & (divided > RELEASE + 1e-9)]:
+        before = falls[falls < rise]
+        if len(before):
+            delays.append(rise - before[-1])
+    if len(delays) < 3:
+        raise DemuxError(f"only {len(delays)} clk500 rising edges after a clk1g falling edge")
+    # clk500 toggles on clk1g's falling edge, so a rise a quarter period or more after one follows the other edge
+    if max(delays) >= 250e-12:
+        raise DemuxError(f"clk500 rises {max(delays) * 1e12:.1f} ps after clk1g falls, not on that edge")
+    return min(delays), max(delays)
+
+
+def tree_delays(time, waves, level):
+    """Least and greatest time from clk1g rising to a change of d16, once the trees run."""
+    edges, rising = crossings(time, waves["v(clk1g)"], level)
+    rises = edges[rising]
+    delays = []
+    for bit in range(16):
+        changes = crossings(time, waves[f"v(d{bit})"], level)[0]
+        for change in changes[changes > RELEASE + 1e-9]:
+            before = rises[rises < change]
+            if len(before):
+                delays.append(change - before[-1])
+    if len(delays) < 16:
+        raise DemuxError(f"only {len(delays)} changes of d16 after a clk1g rising edge")
+    # The trees launch on clk1g rising and the logic captures on clk1g falling
+    if max(delays) >= 500e-12:
+        raise DemuxError(f"d16 changes {max(delays) * 1e12:.1f} ps after clk1g rises, past its falling edge")
+    return min(delays), max(delays)
+
+
 def words(time, waves, level):
     """d16 at each clk1g falling edge after the trees fill, and the capture edges."""
     edges, rising = crossings(time, waves["v(clk1g)"], level)
@@ -330,6 +367,8 @@ def nominal(folder, header, netlist):
         "ck_edge": rise_time(time, waves["v(ck)"], 0.1 * supply, 0.9 * supply, 2e-9),
         "latency_slicer_to_d16": longest, "latency_d16_to_capture": least_wait,
         "divider_errors": divider_errors(time, waves, level),
+        "divider_delays": divider_delays(time, waves, level),
+        "tree_delays": tree_delays(time, waves, level),
     }
 
 
@@ -455,6 +494,10 @@ def figures(nominal_figures, walks):
         "latency_slicer_to_d16_ps": nominal_figures["latency_slicer_to_d16"] * ps,
         "latency_d16_to_capture_ps": nominal_figures["latency_d16_to_capture"] * ps,
         "divider_errors": nominal_figures["divider_errors"],
+        "divider_delay_min_ps": nominal_figures["divider_delays"][0] * ps,
+        "divider_delay_max_ps": nominal_figures["divider_delays"][1] * ps,
+        "tree_clock_to_d16_min_ps": nominal_figures["tree_delays"][0] * ps,
+        "tree_clock_to_d16_max_ps": nominal_figures["tree_delays"][1] * ps,
     })
     return result
 

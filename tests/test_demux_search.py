@@ -185,10 +185,62 @@ def test_least_margin_is_the_worst_boundary_in_either_order(latest_e, latest_o):
     figures = demux.figures(dict(nominal_figures(), errors=0, bits=128, power_mw=0.1, slicer_errors=0,
                                  data_delay_e=25 * PS, data_delay_o=24 * PS, ck_edge=11 * PS,
                                  latency_slicer_to_d16=500 * PS, latency_d16_to_capture=470 * PS,
-                                 divider_errors=0),
+                                 divider_errors=0, divider_delays=(18 * PS, 19 * PS),
+                                 tree_delays=(35 * PS, 52 * PS)),
                             walks(latest_e=latest_e, latest_o=latest_o))
     assert figures["setup_margin_min_ps"] == pytest.approx(20)
     assert figures["hold_margin_min_ps"] == pytest.approx(39)
+    assert (figures["divider_delay_min_ps"], figures["divider_delay_max_ps"]) == (pytest.approx(18), pytest.approx(19))
+    assert figures["tree_clock_to_d16_min_ps"] == pytest.approx(35)
+    assert figures["tree_clock_to_d16_max_ps"] == pytest.approx(52)
+
+
+# Clock figures for the logic's constraints
+
+def clock_waves(divider_delay=20 * PS, divider_on_fall=True, tree_delay=40 * PS, tree_on_rise=True):
+    """clk1g at 1 GHz, clk500 rising after clk1g falls (or rises), and d16 bits changing after clk1g rises (or falls)."""
+    time = np.arange(0, 12e-9, 1 * PS)
+    waves = {"v(clk1g)": square(time, 1e-9, 100 * PS)}
+    divided_start = 100 * PS + (500 * PS if divider_on_fall else 0) + divider_delay
+    waves["v(clk500)"] = square(time, 2e-9, divided_start)
+    tree_start = 100 * PS + (0 if tree_on_rise else 500 * PS) + tree_delay
+    for bit in range(16):
+        # each bit changes at every clk1g period, 1 ps later for each higher bit
+        waves[f"v(d{bit})"] = square(time, 2e-9, tree_start + bit * PS)
+    return time, waves
+
+
+def test_divider_delay_of_known_edges():
+    time, waves = clock_waves(divider_delay=23 * PS)
+    low, high = demux.divider_delays(time, waves, 0.35)
+    assert (low, high) == (pytest.approx(23 * PS, abs=0.2 * PS), pytest.approx(23 * PS, abs=0.2 * PS))
+
+
+def test_divider_on_the_wrong_edge_fails():
+    time, waves = clock_waves(divider_delay=23 * PS, divider_on_fall=False)
+    with pytest.raises(demux.DemuxError, match="not on that edge"):
+        demux.divider_delays(time, waves, 0.35)
+
+
+def test_tree_delay_spans_the_bits():
+    time, waves = clock_waves(tree_delay=40 * PS)
+    low, high = demux.tree_delays(time, waves, 0.35)
+    assert low == pytest.approx(40 * PS, abs=0.2 * PS)
+    assert high == pytest.approx(55 * PS, abs=0.2 * PS)
+
+
+def test_tree_on_the_wrong_edge_fails():
+    time, waves = clock_waves(tree_on_rise=False)
+    with pytest.raises(demux.DemuxError, match="past its falling edge"):
+        demux.tree_delays(time, waves, 0.35)
+
+
+def test_tree_that_never_changes_fails():
+    time, waves = clock_waves()
+    for bit in range(16):
+        waves[f"v(d{bit})"] = np.zeros_like(time)
+    with pytest.raises(demux.DemuxError, match="only 0 changes"):
+        demux.tree_delays(time, waves, 0.35)
 
 
 # Runs that fail
