@@ -63,3 +63,32 @@ model-check: .venv/ready
 train: .venv/ready
 	signoff sim $(CONFIG) model --corner tt --out build/train
 	$(PYTHON) benches/training.py --plot build/train/spec/model/tt/training/training_result.json doc/plots/training_tt.png
+
+# Train the logic on the lane model at a corner, run its margin scan through the registers, and draw the eye's
+# contour and bathtub beside the model's BER estimate into doc/plots and doc/scan.md
+SCAN_CORNER ?= tt
+SCAN_OUT ?= build/scan
+.PHONY: scan
+scan: .venv/ready
+	signoff sim $(CONFIG) model --corner $(SCAN_CORNER) --out $(SCAN_OUT)/$(SCAN_CORNER)
+	$(PYTHON) benches/scan.py $(SCAN_OUT)/$(SCAN_CORNER)/spec/model/$(SCAN_CORNER) --corner $(SCAN_CORNER)
+
+# Write doc/datasheet.md from a sign-off run's folder, by default the last `signoff run`, which runs first if it
+# left no report
+REPORT ?= build/signoff/kauri
+.PHONY: datasheet
+datasheet: .venv/ready $(REPORT)/report.json
+	$(PYTHON) doc/datasheet.py $(REPORT)
+
+# A run whose verdict fails still leaves its report, and the datasheet names that verdict; a run that leaves no
+# report fails here
+build/signoff/kauri/report.json: .venv/ready
+	signoff run $(CONFIG) || test -f $@
+
+# Run the logic through the OpenROAD flow, as the flow bench does in CI, and copy its picture of the routed block
+# into doc/plots/flow_routed.png
+FLOW_OUT ?= build/flow
+.PHONY: flow
+flow: .venv/ready
+	signoff sim $(CONFIG) flow --corner tt --out $(FLOW_OUT)
+	cp $(FLOW_OUT)/spec/flow/tt/flow_routed.png doc/plots/flow_routed.png

@@ -12,8 +12,8 @@ The lane trains itself. Each lane run measures the blocks at its corner, fits th
 the SystemVerilog logic against that model in cocotb, and then runs the transistor lane on exactly the codes that the
 logic found, through the logic's own 2:1 stage and 500 MHz register in ngspice's `d_cosim`. No code is set by hand.
 On ASAP7 nothing analog is drawn, so the stand-in for layout is the `wireload` bench: the same lane, measured, fitted,
-trained and run with every wire load doubled. The logic's OpenROAD flow, the `make scan` plot and the planted faults
-in the logic and its layout are not built yet; `signoff/pending` lists them.
+trained and run with every wire load doubled. The logic goes through the stock OpenROAD flow on ASAP7, constrained
+as the lane clocks it, and `make scan` draws the trained lane's eye from the logic's own two-dimensional margin scan.
 
 ## Block diagram
 
@@ -60,20 +60,22 @@ cascode, so that it keeps its headroom at 0.665 V.
 ## Logic
 
 The logic in `rtl/` is synthesisable SystemVerilog under the top `rx_logic`, one module a file. It runs on clk500,
-with its 2:1 stage `rx_deser2` on clk1g.
+with its 2:1 stage `rx_deser2` on clk1g. The reset enters each clock domain through its own synchroniser.
 
 | module | file | what it does |
 |---|---|---|
+| reset synchroniser (one a clock) | `rtl/rst_sync.sv` | asserts the reset at once and releases it on its clock's second edge |
 | 2:1 deserialiser | `rtl/rx_deser2.sv` | two 16-bit words at 1 GHz to the 32-bit word registered at 500 MHz |
-| PRBS checker | `rtl/prbs_chk.sv` | PRBS7 or PRBS15, 32 bits a cycle, self-seeding, saturating error counts per slicer |
+| PRBS checker | `rtl/prbs_chk.sv` | PRBS7 or PRBS15, 32 bits a cycle, self-seeding, saturating error counts per slicer; loses lock after 16 errored words in a row |
+| signal monitor | `rtl/signal_monitor.sv` | free-running windows of 128 words that flag light lost when the ones fall outside the lock step's limits |
 | window counter | `rtl/win_count.sv` | windows of 128 or 64 words after 16 of settling: errors and ones of each slicer |
 | offset calibration | `rtl/offset_cal.sv` | offset DAC with autozero, coarse and fine mean DAC, coarse and fine trims |
 | CTLE search | `rtl/ctle_search.sv` | upper and lower offset edges at every code, keeps the widest at its own centre |
 | delay search | `rtl/delay_search.sv` | lock attempts and delay centring, with the rule for delay code 0 |
 | delay control | `rtl/delay_ctl.sv` | 6-bit code to 63 thermometer lines, one line a clk500 cycle |
-| scan sequencer | `rtl/scan_seq.sv` | bathtub and trim edges at every delay code |
+| scan sequencer | `rtl/scan_seq.sv` | bathtub and trim edges at every delay code, kept in a ring of 64 entries that reads of SCAN_ERRORS rotate |
 | control | `rtl/rx_ctrl.sv` | the training sequence, a time-out on every step, a status that names the failing step |
-| registers | `rtl/rx_regs.sv` | APB3 registers, codes with override bits, status, counters, scan results |
+| registers | `rtl/rx_regs.sv` | APB3 registers, codes with override bits, status with sticky loss-of-lock and loss-of-signal bits, counters, scan results read in delay-code order |
 
 The registers are in `doc/registers.rst` and the training sequence, its rules and its worst-case time in
 `doc/training.rst`.
@@ -207,12 +209,14 @@ where the LA's input sees an eye of about 12 mV at 200 uApp.
 
 Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. `signoff run`
 applies each to a copy of the project and reruns the row that the configuration names at every corner; the row must
-go from met to missed, or the faults check fails. CI's last run caught both.
+go from met to missed, or the faults check fails. CI's last run caught all four.
 
 | patch | the slip | the row that catches it | rerun |
 |---|---|---|---|
 | `meandac_bit4_weight.patch` | bit 4 of the mean DAC keeps the 8 fins of bit 3 | `meandac_monotonic`: the DAC steps down from code 15 to code 16, by 7.2 to 8.1 uA over the corners | `meandac` bench |
 | `meandac_bias_fins.patch` | the mean DAC's bias mirror has 1 fin in place of 10 | `training_time`: the DAC cannot reach the mean, training ends with the mean DAC at a rail in step 1 at every corner, and the model bench gives no training time | `model` bench |
+| `logic_ctle_timeout.patch` | step 5's time-out leaves out each CTLE code's start-point window | `logic_failures`: the logic bench's case of step 5's time-out expects the step to stop after the 1018 cycles of the training guide's time-out table and sees about 930 | `logic` bench |
+| `flow_clk500_default_edges.patch` | clk500 declared as a clock of its own with default edges | `flow_crossing_window`: the flow checks the 1 GHz to 500 MHz crossing over 1007.31 ps against the lane's 507.31 ps | `flow` bench, which stops after the floorplan |
 
 A slip that reverses the offset DAC or a slicer's trim is refused earlier, by the model fit's check that each DAC
 steps the right way, so the model fault is one that the fit takes and only training shows.
@@ -220,7 +224,8 @@ steps the right way, so the model fault is one that the fit takes and only train
 ## Commands
 
 You need ngspice 45 with the ASAP7 models in `/opt/pdk/asap7`, Icarus Verilog 13, Verilator, Yosys with
-`read_slang`, Python 3 with `venv`, GNU make and `signoff`, the project's sign-off tool. The Makefile builds its
+`read_slang`, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, KLayout, Python 3 with `venv`, GNU make and
+`signoff`, the project's sign-off tool. The Makefile builds its
 Python environment in `.venv` from `requirements.txt`. On a fresh machine `make lane` and `make test` do all the
 set-up.
 
@@ -230,6 +235,9 @@ set-up.
 | `make test` | runs the pytest suite, then `signoff run signoff/kauri.toml` over every bench and corner |
 | `make train` | runs the model bench at tt and draws the training's codes and window errors in `doc/plots/training_tt.png` |
 | `make detector` | runs the detector model at tt and draws `doc/plots/detector_tt.png` |
+| `make flow` | runs the logic through the OpenROAD flow as the `flow` bench does, and copies the routed block's picture to `doc/plots/flow_routed.png` |
+| `make scan` | trains the logic on the lane model at `SCAN_CORNER` (tt by default), runs its margin scan and draws the eye's contour and bathtub beside the model's BER estimate into `doc/scan.md` and `doc/plots` |
+| `make datasheet` | writes `doc/datasheet.md` from the last `signoff run` in `build/signoff/kauri` (or `REPORT=FOLDER`), running it first if it left no report |
 | `make crossed` | runs each block's shortest bench at the six crossed corners, outside CI, into `doc/crossed_corners.md` |
 | `make wireload` | runs the lane and the block benches at one and two times the wire load at every corner, outside CI, into `doc/wireload.md` |
 | `make lane-step` | runs the lane at its own step and at 1 ps on the same codes at every corner, outside CI, into `doc/lane_step.md` |
@@ -247,7 +255,10 @@ and reason, and SIGNOFF FAIL means a row fails that is not listed there.
 
 | document | contents |
 |---|---|
+| `doc/datasheet.md` | the datasheet, written by `make datasheet` from a sign-off run |
 | `doc/registers.rst` | the logic's register map |
+| `doc/flow.md` | the logic's OpenROAD flow, its constraints and its results |
+| `doc/scan.md` | the two-dimensional margin scan at tt against the model's BER estimate |
 | `doc/training.rst` | the training sequence, its rules, its worst-case time, the margin scan and the logic's tests |
 | `doc/design_review.rst` | the findings of the reviews, with their fixes and the runs that cover them |
 | `doc/crossed_corners.md` | each block's shortest bench at the crossed corners |

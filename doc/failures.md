@@ -166,6 +166,21 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
   slicer in 128 words (4 in 64), the 4e-3 contour; the same parameters then train in 38.1 us.
 - **A step's time-out could not be seen on a working lane.** A working lane never stalls a window. Fix: the
   TIMEOUT register shortens one step's time-out by a shift, which the logic bench uses for every step.
+- **Light lost during training read as a failing search.** With the light gone in step 1b, training ended in "no
+  open eye" in step 2, and in step 5 in "no open eye". The coarse trim search centres each slicer on the dark level
+  (trims 83 and 82 at tt on the model), where the slicer's own noise reads as half ones, so a ones window at the
+  searched codes cannot see the dark. Fix: the window before each rail or no-eye verdict runs with both trims at 0,
+  and step 1b also judges its first probe by its ones.
+- **A free-running ones monitor could not judge training's verdicts.** For the same reason, a monitor window at the
+  searched trims read half ones in the dark. Fix: the monitor drives only `SIGNAL` and the sticky loss-of-signal
+  bit; training's verdicts take their own window at trims 0.
+- **The scan's result store made routing take about 93 CPU-minutes.** In the OpenROAD flow on ASAP7, global
+  routing took 14 and detailed routing 79 CPU-minutes, against about 20 for the whole flow. Cause: 64 entries of
+  56 bits (3,584 flip-flops) written through a decoder by delay code and read through a 56-bit 64:1 multiplexer
+  selected by `SCAN_INDEX`. Fix: a ring of 64 entries that the scan fills in delay code order and each read of
+  `SCAN_ERRORS` rotates by one, with no decoder or read multiplexer, and `SCAN_INDEX` is read only. Yosys's generic
+  synthesis of `rx_logic` (`synth`, no cell library) falls from 20,383 to 13,468 cells, with 4,963 flip-flops in
+  place of 5,019.
 
 ## Model
 
@@ -211,3 +226,78 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
   phase for all 32 slicers (15 % less); each of its eight probes needs an operating point of its own, because the
   trim DAC's hold node settles over about 7 ns, and the bench took 7.0 to 7.9 CPU-minutes a corner in CI. It stays
   in the pending list with CI's figure.
+- **The delay-step bench counted slips at a 1 ps step.** Its row is a count, and the 1 ps step cost 2.3 to 3.2
+  CPU-minutes a corner. Fix: a 2 ps step. In `signoff sim` runs of the schematic at all five corners it gave the same
+  counts, no slip walking or jumping, moved the half-period figures by at most 0.11 ps and took about half the CPU
+  time.
+- **A 2 ps step in the clock bench moved the least delay step past 2 % of its row.** The least step moved by
+  0.0006 ps at tt but by 0.009, 0.003, 0.097 and 0.018 ps at ss_cold, ss_hot, ff_cold and ff_hot, where 2 % of the
+  row's 0.1 ps allows 0.002 ps, so the bench keeps 1 ps. Cause: the transistor model's evaluation takes 94 % of such
+  a run (159 of 169 s in the delay-step bench), so only fewer time points or devices cut it, and KLU in place of
+  Sparse saved nothing.
+- **The offset bench's operating points took 150 to 370 iterations of gmin stepping.** Fix: source stepping first,
+  about 80 iterations, and the run again with gmin stepping wherever source stepping fails, since ngspice then goes
+  on to a transient start. A plain operating point of one probe deck at ss_cold found none by source stepping. Every
+  seed's offsets and trim code stayed the same at all five corners, and the bench took 9 to 22 % less CPU time, 15 %
+  over the five. Nodesets from the last probe's operating point did not help, because the first iteration still
+  meets a singular matrix at the floating tail and gmin stepping starts over. A gmin factor of 100 or 1000, or five
+  steps of true gmin stepping, each failed or took more iterations at tt or at ss_cold.
+- **The LA bench's pattern ran at a 0.5 ps step.** Fix: 1 ps, which moved the swing by at most 0.02 mVppd at ss_cold,
+  ss_hot and ff_hot with both sets of passives, for about 45 % less CPU time.
+- **Cuts that move a row whose limit is zero were left out.** The headroom, chain-offset and slicer trim-range rows
+  then allow no change at all. Source stepping in the headroom bench moved its least margin from 53.3741 to
+  53.3666 mV at tt, within the solver's tolerance, for 9 % less time. In the chain-offset bench 51 sweep points at
+  tt failed and restarted from gmin stepping, at about 450 iterations each and about 40 % of its iterations, mostly
+  where the offset code's lower bits jump and where the sign bit's inverter trips. Smoother code lines would move
+  the coverage margin by the solver's tolerance, so the program is unchanged. Fewer ramp points, 10 or 5 in place of
+  20, cost more failures than they saved. A failing point now gives up after 100 iterations in place of 500, which
+  kept the coverage margin and every other figure but one the same at all five corners, that one moving in its
+  sixth digit, for 5 % less CPU time. The slicer bench's trials take 54 iterations of gmin stepping for their
+  operating points and would take 62 of source stepping.
+- **The model's block decks paid for Newton tries that always fail.** Each of the front-end deck's 27 operating
+  points failed Newton's first try at every corner before gmin stepping found it, and a mean DAC sweep point where a
+  high code bit flips often spent its 500 iterations before falling back to gmin stepping (8 to 25 of 512 points
+  over the corners). Fix: the front-end deck starts each operating point with gmin stepping, which gives the same
+  data to the bit at every corner and 2 to 8 % fewer Newton iterations, and the mean DAC is swept in 16 runs of 32
+  codes, each from gmin stepping, with currents within 1e-4 uA and 22 % fewer iterations over the five corners
+  (108,319 against 84,942; 5 % more at ff_hot, 32 % fewer at tt).
+- **Nodesets for the front end helped at tt and ff only (tried, undone).** A first deck balanced the chain and
+  wrote its node voltages with `wrnodev`, and the small-signal deck started every operating point from them as
+  nodesets, leaving out the CTLE's inverted code lines, which a code flips. At tt the two decks took 4,450 Newton
+  iterations against 8,989, with data within 1e-7 of the old ones, but at ss_cold and ss_hot Newton failed from
+  the balanced point itself, even after a small code change, and fell back to gmin stepping, which the nodesets
+  slowed (12,551 iterations against 9,721 at ss_cold). A longer first try, node damping, a shunt on every equation
+  and `copynodesets` did not help, and a short transient start ends on a point that has not converged, so the deck
+  cannot cheaply find out which corners the nodesets would serve. Source stepping in place of gmin stepping failed
+  at tt. The nodesets also moved the autozero switch's leak by 0.66 % at ff_hot, which the solver reads at its
+  tolerance.
+- **The lane model stepped real poles in complex arithmetic.** Training asks the model for two words 22,500 times,
+  and 12 of the chain's 22 states are real poles. Fix: real poles are stepped in real arithmetic, numba leaves out
+  its zero-division checks, and the sampling instants and thresholds are kept until a code changes. The words are
+  the same to the bit, and a call takes about 40 % less time (about 500 against 290 us side by side at tt). The
+  rational fit no longer solves its chosen delay a second time.
+- **Shorter block decks that failed.** A clock deck of 5 periods in place of 6 would read code 63's first edge at
+  ss_hot, 2.5 ps early. Fewer iterations a mean DAC point (100 in place of 500) saved 27 % at tt, but the sweep
+  needed 500 at ss_hot before. A 1 Gohm shunt in the mean DAC deck moved its currents by 0.04 uA and was no faster.
+  Lower numba optimisation levels did not shorten its compile. Left as they are: the slicer decks' 1 ps step (the
+  offset bench found thresholds 1 mV off at 2 ps), the data path's 40 bits, numba's compile of about 3 CPU-seconds
+  in each process of a bench (a compile cache would be shared between benches), and the lane's transient, which
+  stops about 50 ps after the register takes the payload's last word. On this machine, beside other work, one
+  deck's CPU time varied by up to a third from run to run, so these notes count Newton iterations.
+
+## Logic flow
+
+- **The PRBS checker's error counters missed clk500 by 156 ps at the slow corner.** Synthesis mapped each
+  saturating count onto the platform's full and half adders, which ripple, and after clock tree synthesis the path
+  took about 2 ns at SS with the 5 % derate. Fix: the flow leaves adders to abc (`ADDER_MAP_FILE` empty); the worst
+  clk500 path then had 224 ps of slack after routing.
+- **Detailed routing found its pin access again.** Global and detailed routing each spent about 13 CPU-minutes on
+  pin access of the same netlist. Fix: no repair after global routing and `-no_pin_access` for the detailed router,
+  which reads the access points that global routing stored; routing still ends with no violation.
+- **The flow took about 107 CPU-minutes on a netlist of 33,300 cells** (pin access 14, detailed routing 79).
+  Neither two threads in place of one nor a lower placement density (0.48 in place of 0.60) cut the CPU time. The
+  scan sequencer's result store, rebuilt as a ring without a read multiplexer, took the block to 24,900 cells and
+  the flow to 67.5 CPU-minutes. Not yet inside CI's budget.
+- **The platform's DRC deck did not finish on this block.** It spent 25 of its first 33 CPU-minutes in one rule
+  (GATE.ACTIVE.S.4) and flags 41 errors in the stock cells, grid vias and abutments even on the platform's own gcd
+  example. The flow bench does not run it, so the `flow_drc` row has no figure.
