@@ -151,7 +151,9 @@ def run_commit(folder, report):
         return head, None
     changed = []
     for name, digest in sorted(inputs.items()):
-        found = subprocess.run(["git", "-C", str(root), "show", f"HEAD:{name}"], capture_output=True)
+        # A bench names some inputs through its own folder, as benches/../analog/NAME.sp, which git does not resolve
+        found = subprocess.run(["git", "-C", str(root), "show", f"HEAD:{os.path.normpath(name)}"],
+                               capture_output=True)
         if found.returncode != 0 or hashlib.sha256(found.stdout).hexdigest() != digest:
             changed.append(name)
     return head, changed
@@ -577,7 +579,7 @@ def datasheet(report_folder, root=ROOT, output=OUTPUT, today=None):
     parts += ["## Plots", plots_part(root / "doc" / "plots", link),
               "## Regenerating this datasheet",
               "`make datasheet` writes this page from the sign-off run in `build/signoff/kauri`; if that folder holds "
-              "no `report.json`, it first runs `signoff run signoff/kauri.toml`, which takes about half an hour on 8 "
+              "no `report.json`, it first runs `signoff run signoff/kauri.toml`, which takes about an hour on 8 "
               "cores. `make datasheet REPORT=FOLDER` writes it from the run in another folder, such as a CI clone's "
               "`build/signoff/kauri`."]
     return "\n\n".join(parts) + "\n"
