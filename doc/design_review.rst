@@ -210,17 +210,16 @@ again beside it. Findings L1 to L10 come from those readings.
      - A budget of 8 CPU-minutes a corner with the block measurements and training; the payload ends on a word
        boundary; the model takes the clock path at a few codes.
      - ``doc/cpu_time.md``.
-     - Met by the lane, 6.6 to 7.7 CPU-minutes a corner in the last CI, once every process ran on one BLAS thread;
-       the wireload lane took 11.8 and 12.1 at ff_cold and ff_hot, so the row stays in the pending list with its
-       attempts in the failure notes.
+     - Met. In the last CI the lane took 6.9 to 7.5 CPU-minutes a corner and the wireload lane 6.3 to 7.5, once
+       every process ran on one BLAS thread; in the CI before, the wireload lane took 11.8 and 12.1 at ff_cold and
+       ff_hot beside the offset and block benches.
    * - L7
      - The CI budget was summed without the benches that already run.
      - major
      - A table of every bench's CPU minutes at each corner, kept with each change; the whole at or under 200.
      - ``doc/cpu_time.md``.
-     - Not met. The last CI took 228.8 CPU-minutes in all, with the wireload lane (43.2), the slicer offset bench
-       (37.4) and the model fault's reruns (9.0) (``doc/cpu_time.md``); the miss and its attempts are in the pending
-       list and the failure notes.
+     - Not met. The last CI took 229.1 CPU-minutes in all, 68.0 of them in the logic's flow (``doc/cpu_time.md``);
+       the miss and its attempts are in the pending list and the failure notes, and N8 follows it.
    * - L8
      - A misplaced CTLE zero moves no model row.
      - major
@@ -242,3 +241,101 @@ again beside it. Findings L1 to L10 come from those readings.
        offset DAC at each code, so each code is compared at its own centre.
      - The logic bench's chain-offset cases judge the kept code's centred eye against the best code's.
      - Built. Both cases keep a code within tolerance of the best (CI).
+
+Review of the trained lane
+--------------------------
+
+Three reviewers read the trained lane side by side: the analog path's margins, the logic at its limits, errors and
+mode changes, and the figures against their budgets, with a clean-clone CI run beside them. Findings N1 to N9 come
+from that reading. N4, N5, N7 and N8 are built with the flow and the datasheet; N1, N3, N6, N9 and the ranking of
+CTLE codes from N2 follow with the front end's margin, and the zero-error checks of N2 with the training to an
+error-free eye.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 22 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Built, latest result
+   * - N1
+     - At ff_hot, trained code 8 and 200 uApp, the whole chain's noise is 2.42 mV rms to 12 GHz at the LA's input
+       against the 1.55 mV that the model takes from the TIA pair alone, and the error rate is about 1e-3.
+     - critical
+     - The model takes the whole chain's noise from a ``.noise`` of the front-end deck, and the front end is
+       redesigned for margin.
+     - Own row ``ber_at_200uapp``, at least 12 at every corner, with the whole chain's noise and 1 ps rms jitter.
+     - Not built yet; the front end's margin work.
+   * - N2
+     - From step 3 on a window counts as open with up to 8 errors a slicer in 2048 bits, so a lane near 4e-3 ends
+       done.
+     - critical
+     - Codes ranked by their opening extrapolated to the target rate; checks, the no-eye verdict and a final dwell at
+       zero errors.
+     - Logic bench cases in which a lane at about 1e-4 ends in a failing status, at tt and ff_hot.
+     - Not built yet; the ranking with the front end's margin, the zero-error checks after it.
+   * - N3
+     - A logic that keeps the lock code 8 passes the logic bench at every corner.
+     - major
+     - As N2's test, with a planted fault that keeps the lock code.
+     - As N2.
+     - Not built yet; the front end's margin work.
+   * - N4
+     - Light removed after training leaves STATUS done and LOCKED at 1; light lost in step 5 reads "no open eye", in
+       step 1b "trim at a rail".
+     - major
+     - LOCKED falls, with no re-seed, after 16 errored words in a row; STATUS gains sticky loss-of-lock and
+       loss-of-signal bits, cleared by writing 1; a free-running window of 128 words flags loss of signal when its
+       ones fall outside the lock step's limits; a window at zero trims judges the light before every rail or no-eye
+       verdict.
+     - Logic bench cases "light lost after training", "light lost in step 5" and "light lost in step 1b", and the
+       signal monitor's own cocotb tests (``tests/logic/test_logic_blocks.py``).
+     - Built. The three cases pass, and the logic bench ran 28 cases with no failure (CI).
+   * - N5
+     - The flow would check the 1 GHz to 500 MHz crossing over 1.0 ns, with a hold check that does not exist; the
+       stock frontend stops at the package; the reset enters both domains unsynchronised.
+     - major
+     - clk500 generated from clk1g's falling edges with the divider's delay from the demux bench as its source
+       latency, ``d16`` input delays on clk1g from the trees' clock-to-output, synthesis through slang, and one reset
+       synchroniser in each clock domain.
+     - ``flow`` bench with the rows ``flow_*`` and own row ``flow_crossing_window``; the planted fault
+       ``flow_clk500_default_edges.patch``; ``tests/test_flow.py`` times both constraint files on one crossing in
+       OpenSTA.
+     - Built. Worst setup slack 224 ps and hold slack 21 ps over the slow and fast corners under a 5 % derate,
+       the crossing checked over 507.31 ps, 0 ps off the lane's, with 348 ps of slack, and no violation left after
+       routing (CI). The planted fault moves the window by 500 ps and is caught. The platform's DRC deck is not run,
+       so ``flow_drc`` stays pending.
+   * - N6
+     - The model's agreement is judged after the limiter, where a CTLE response from code 3 in place of code 8 moves
+       the eye by 0.1 %.
+     - major
+     - The model starts as the lane does, and an own row compares the eye at the LA's input within 20 %.
+     - Own row on the eye at CTLE3's output, lane against model.
+     - Not built yet; the front end's margin work.
+   * - N7
+     - Slicer O's instant was taken from CK falling, but CKB, which clocks it, rises 0.8 to 1.2 ps earlier.
+     - minor
+     - The lane times slicer O from CKB's rising crossings and slicer E from CK's.
+     - ``tests/test_lane_measure.py``: a CKB that leads CK's falling edge moves O's instant, and a CKB that never
+       crosses fails.
+     - Built. ``lane_sampling_offset`` from -0.021 UI at tt to -0.038 UI at ss_hot against 0.1 (CI), from -0.018
+       and -0.034 when O was timed from CK falling.
+   * - N8
+     - CI's CPU time depends on the machine, and it passed its 200 CPU-minutes before the flow and two more faults.
+     - major
+     - Cut solver work, never a check or a corner; ``doc/cpu_time.md`` gives the lane's time alone beside CI's.
+     - ``/usr/bin/time`` of ``.ci/run`` on a clean clone; ``doc/cpu_time.md``.
+     - Not met. CI took 229.1 CPU-minutes and 55.6 minutes on 8 cores, the flow 68.0 of them; without the flow
+       and the two new faults it would have taken about 156, against 228.8 before. On 2 cores it needs at least
+       115 minutes. ``make lane`` alone took 7.8 CPU-minutes (``doc/cpu_time.md``). The miss and its attempts are in
+       the pending list and the failure notes.
+   * - N9
+     - On detectors at the low end of the slope range, or lighter than the nominal one, training ends in "no open
+       eye" or "mean DAC at a rail".
+     - critical
+     - The CTLE's range and the training cover 5 to 10 dB per decade and a lighter detector at every corner.
+     - Training cases on the model over that range, at tt and ff_hot.
+     - Not built yet; the front end's margin work.

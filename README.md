@@ -82,10 +82,11 @@ The registers are in `doc/registers.rst` and the training sequence, its rules an
 
 ## Results
 
-Every figure in the table below comes from the schematic, simulated by `signoff run signoff/kauri.toml` (the
-second half of `make test`) in CI on 2026-12-21 at commit 6933ab5, except `training_time` and `ber_at_100uapp`, which come from the
-lane model fitted to the schematic's block benches in the same run. The lane runs on the codes that the logic
-trained on that model at each corner. A blank cell is a corner the row does not hold at, and a dash is a figure
+Every figure in the table below comes from `signoff run signoff/kauri.toml` (the second half of `make test`) in CI
+on 2026-12-21 at commit 9e73031. The analog rows come from the schematic. `training_time` and `ber_at_100uapp` come
+from the lane model fitted to the schematic's block benches in the same run, the `logic_*` rows from the logic's
+cocotb bench in Icarus, and the `flow_*` rows from the OpenROAD flow's own reports on the routed logic. The lane
+runs on the codes that the logic trained on that model at each corner. A blank cell is a corner the row does not hold at, and a dash is a figure
 not measured yet. "(own)" marks the project's own rows, added from the design reviews and the crossed corners. You
 can run one bench at one corner with `signoff sim signoff/kauri.toml BENCH --corner CORNER`. `doc/results_table.py`
 writes the table from the figures and verdicts that the last `signoff run` left in `build/signoff/kauri`. The lane
@@ -121,14 +122,14 @@ error count shows that the lane carries data, not a low error rate.
 | training_time | ≤ 100 | us | 45.1 | 48.31 | 45.93 | 40.71 | 38.11 | met | `model` |
 | ber_at_100uapp | ≥ 12 | -log10(BER) | 5.173 | 7.697 | 8.856 | 4.602 | 3.499 | reported (stretch) | `model` |
 | logic_failures | ≤ 0 | tests | 0 |  |  |  |  | met | `logic` |
-| logic_tests | ≥ 10 | tests | 25 |  |  |  |  | met | `logic` |
+| logic_tests | ≥ 10 | tests | 28 |  |  |  |  | met | `logic` |
 | logic_reset_unknowns | ≤ 0 | outputs | 0 |  |  |  |  | met | `logic` |
-| flow_setup_slack | ≥ 0 | ns | – |  |  |  |  | pending: the logic's OpenROAD flow script is not built yet | `flow` |
-| flow_hold_slack | ≥ 0 | ns | – |  |  |  |  | pending: the flow script is not built yet | `flow` |
-| flow_drc | ≤ 0 | violations | – |  |  |  |  | pending: the flow script is not built yet | `flow` |
-| flow_derate | ≥ 5 | % | – |  |  |  |  | pending: the flow script and its constraints are not built yet | `flow` |
-| flow_clk500_period | ≤ 2 | ns | – |  |  |  |  | pending: the flow's constraints are not built yet | `flow` |
-| flow_clk1g_period | ≤ 1 | ns | – |  |  |  |  | pending: the flow's constraints are not built yet | `flow` |
+| flow_setup_slack | ≥ 0 | ns | 0.2238 |  |  |  |  | met | `flow` |
+| flow_hold_slack | ≥ 0 | ns | 0.02089 |  |  |  |  | met | `flow` |
+| flow_drc | ≤ 0 | violations | – |  |  |  |  | pending: the flow bench does not run the platform's KLayout DRC deck, so drc_errors is not printed; the detailed router leaves 0 violations. The deck did not finish on this block in 33 CPU-minutes (25 of them in GATE.ACTIVE.S.4) and flags 41 errors on the platform's own gcd example, in stock cells, cell abutments and the power grid's vias (doc/flow.md, Limits; doc/failures.md, Flow) | `flow` |
+| flow_derate | ≥ 5 | % | 5 |  |  |  |  | met | `flow` |
+| flow_clk500_period | ≤ 2 | ns | 2 |  |  |  |  | met | `flow` |
+| flow_clk1g_period | ≤ 1 | ns | 1 |  |  |  |  | met | `flow` |
 | demux_setup_margin (own) | ≥ 15 | ps | 28.45 |  |  |  |  | met | `demux` |
 | demux_hold_margin (own) | ≥ 15 | ps | 40.22 |  |  |  |  | met | `demux` |
 | delay_range (own) | ≥ 94 | ps | 119.4 | 121.1 | 140.5 | 112.6 | 128.3 | met | `clock` |
@@ -142,14 +143,15 @@ error count shows that the lane carries data, not a low error rate.
 | slicer_trim_step (own) | ≤ 2.5 | mV | 1.953 | 1.734 | 1.745 | 2.214 | 2.189 | met | `slicer` |
 | slicer_trim_range (own) | ≥ 0 | mV | 43.73 | 17.23 | 18.64 | 71.82 | 68.64 | met | `slicer` |
 | slicer_resolution (own) | ≤ 45 | ps | 27.01 | 36.33 | 36.14 | 20.65 | 20.89 | met | `slicer` |
-| lane_sampling_offset (own) | ≥ -0.1 and ≤ 0.1 | UI | -0.01837 | -0.03127 | -0.03414 | -0.02067 | -0.02483 | met | `lane` |
+| lane_sampling_offset (own) | ≥ -0.1 and ≤ 0.1 | UI | -0.02138 | -0.03445 | -0.03784 | -0.02325 | -0.02749 | met | `lane` |
 | lane_eye_centre (own) | ≥ -10 and ≤ 10 | % | 1.247 | -0.3424 | -3.077 | -1.815 | -9.311 | met | `lane` |
 | offset_coverage (own) | ≥ 0 | mV | 29.59 | 25.74 | 39.74 | 17.51 | 26.59 | met | `chainoffset` |
 | slicer_trim_range_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 0 | mV |  | 10.2 | 12.64 |  |  | met | `slicer` |
 | slicer_trim_range_low_supply (own, at vdd=0.665) | ≥ 0 | mV |  |  |  |  | 15.98 | met | `slicer` |
 | la_gain_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 20 | dB |  | 26.59 | 22.53 |  |  | met | `la` |
-| la_swing_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 250 and ≤ 400 | mVppd |  | 334.9 | 276.8 |  |  | met | `la` |
+| la_swing_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 250 and ≤ 400 | mVppd |  | 335 | 276.9 |  |  | met | `la` |
 | la_swing_high_passives (own, at cfac=1.2 rfac=1.2) | ≥ 250 and ≤ 400 | mVppd |  |  |  |  | 345.2 | met | `la` |
+| flow_crossing_window (own) | ≤ 50 | ps | 0 |  |  |  |  | met | `flow` |
 <!-- end of results -->
 
 The `wireload` rows come from the same lane with every wire load doubled, measured, fitted and trained again on
@@ -160,6 +162,12 @@ setup margin falls with it to 8.8 ps; both stand in the pending list. The `offse
 deck, each with every device's threshold drawn for its seed (sigma 25 mV / sqrt(fins)), each trimmed at zero input
 by the same search that the logic's offset calibration runs: the worst slicer sits 46 to 50 mV off before trim and
 1.5 to 2.5 mV after, read to 1 mV steps at a 2 ps time step.
+
+The `flow_*` rows come from the logic's run through the stock OpenROAD flow on ASAP7 (`doc/flow.md`): clk500 is a
+clock generated from clk1g's falling edges with the lane's divider delay, so the flow checks `rx_deser2`'s crossing
+over 507.31 ps as the lane clocks it, and every cell and net is derated by 5 % at the slow and fast corners. The
+routed block has 24,932 cells on 3,801 µm², and the router leaves no violation. The platform's KLayout DRC deck does
+not finish on this block, so `flow_drc` has no figure and stands in the pending list.
 
 The eye at the slicer inputs at tt on the trained codes, drawn by `benches/plots.py` from CI's lane run (`make lane`
 draws the same from its own run), and the detector model's response, drawn by `make detector`:

@@ -225,7 +225,11 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
   points a cycle), a 1 Gohm shunt on every node (gmin stepping from about 1550 to 290 iterations) and one clock
   phase for all 32 slicers (15 % less); each of its eight probes needs an operating point of its own, because the
   trim DAC's hold node settles over about 7 ns, and the bench took 7.0 to 7.9 CPU-minutes a corner in CI. It stays
-  in the pending list with CI's figure.
+  in the pending list with CI's figure. Later attempts, each with every figure kept: a 2 ps step in the delay-step
+  bench, source stepping in the offset bench, fewer iterations in the chain-offset bench and a 1 ps step in the LA
+  bench (below); the model's decks and its stepping of real poles (below); and in the flow, pin access found once
+  and the scan's result store rebuilt as a ring (Logic flow). CI of commit 9e73031 took 229.1 CPU-minutes with the
+  flow and four faults: the benches it had before took about 72 fewer, but the flow took 68.0.
 - **The delay-step bench counted slips at a 1 ps step.** Its row is a count, and the 1 ps step cost 2.3 to 3.2
   CPU-minutes a corner. Fix: a 2 ps step. In `signoff sim` runs of the schematic at all five corners it gave the same
   counts, no slip walking or jumping, moved the half-period figures by at most 0.11 ps and took about half the CPU
@@ -297,7 +301,16 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **The flow took about 107 CPU-minutes on a netlist of 33,300 cells** (pin access 14, detailed routing 79).
   Neither two threads in place of one nor a lower placement density (0.48 in place of 0.60) cut the CPU time. The
   scan sequencer's result store, rebuilt as a ring without a read multiplexer, took the block to 24,900 cells and
-  the flow to 67.5 CPU-minutes. Not yet inside CI's budget.
-- **The platform's DRC deck did not finish on this block.** It spent 25 of its first 33 CPU-minutes in one rule
-  (GATE.ACTIVE.S.4) and flags 41 errors in the stock cells, grid vias and abutments even on the platform's own gcd
-  example. The flow bench does not run it, so the `flow_drc` row has no figure.
+  the flow to 67.5 CPU-minutes. Not yet inside CI's budget. A die at 30 % utilisation in place of 40 %, with a
+  placement density of 0.40, left detailed routing's first pass at the same 21 CPU-minutes (5,004 violations
+  after it against 5,586) and global routing at 6.8 in place of 8.0, so the configuration stays as it is. The
+  scan's ring holds 3,732 of the block's 4,963 registers; a scan that waits for each entry to be read would take
+  most of them out, and is not tried yet.
+- **The platform's DRC deck did not finish on this block.** On the netlist of 33,300 cells it spent 25 of its first
+  33 CPU-minutes in one rule (GATE.ACTIVE.S.4). On the routed block of 24,932 cells it passed that rule, reached
+  ACTIVE.W.2 after about 7 CPU-minutes and stayed in that rule's `not_interacting` step until the kernel's
+  out-of-memory killer stopped it at 15.8 GB and 36.8 CPU-minutes. The same deck with KLayout's hierarchical mode
+  and two threads added ahead of its rules reached the same step after about 9 CPU-minutes and had grown to 6 GB
+  there, 7 CPU-minutes later, when it was stopped. It also flags 41 errors in the stock cells, grid vias and
+  abutments on the platform's own gcd example. The flow bench does not run it, so the `flow_drc` row has no figure
+  and stays in the pending list with the router's own count of 0.

@@ -93,8 +93,8 @@ Every cell and net delay, clock and data, is derated by 5 % both ways (`set_timi
 
 ## Results
 
-These figures come from `make flow` on 2026-12-21 (the flow bench through `signoff sim`, NUM_CORES = 2), on the RTL
-with its reset synchronisers. Every slack is taken from OpenSTA's reports on the routed block with the parasitics
+These figures come from the flow bench in CI's `signoff run` of commit 9e73031 on 2026-12-21, on two cores; an
+earlier `make flow` on the same RTL gave the same slacks, counts and area. Every slack is taken from OpenSTA's reports on the routed block with the parasitics
 that OpenRCX extracted, under the 5 % derate.
 
 | figure | slow | fast | row |
@@ -113,8 +113,8 @@ that OpenRCX extracted, under the 5 % derate.
 | errors of the platform's DRC deck | not run, so `flow_drc` has no figure (see Limits) |
 | cells, without 41,057 fill and 1,217 tap cells | 24,932, of which 4,963 registers and 722 hold buffers |
 | cell area | 3,801 µm² on a die of 98.1 µm × 98.1 µm, 43 % utilised |
-| CPU time | 67.5 minutes |
-| wall time | 36.8 minutes on 2 cores |
+| CPU time | 68.0 minutes |
+| wall time | 38.2 minutes on 2 cores, beside the rest of CI |
 | peak memory | 8.4 GB, in detailed routing |
 
 Detailed routing takes most of the time (50.3 CPU-minutes, 25.7 minutes of wall time), then global routing with
@@ -142,10 +142,13 @@ The flow's `make lvs` fails as installed, so nothing here depends on it.
 
 The bench does not run the platform's KLayout DRC deck, so it prints no `drc_errors` and the `flow_drc` row stays
 unmeasured. On an earlier netlist of this block (33,300 cells) the deck spent 25 of its first 33 CPU-minutes in one
-rule, GATE.ACTIVE.S.4, a third of the way through its 561 lines, without finishing. On the platform's own gcd
+rule, GATE.ACTIVE.S.4, a third of the way through its 561 lines, without finishing. On the routed block of this page
+it stayed in rule ACTIVE.W.2, line 186, until the out-of-memory killer stopped it at 15.8 GB after 36.8
+CPU-minutes, and KLayout's hierarchical mode stalled in the same rule. On the platform's own gcd
 example, routed here in 2.3 minutes, it flags 41 errors: 22 of GATE.S.1 at cell abutments, 4 inside the stock
 flip-flop DFFHQx4 (LIG.S.4-5 and V1.S.4), 1 more of V1.S.4 at the top level, 5 in the power grid's via arrays (V2.M3,
-V4.M5 and V5.M6 AUX rules) and 9 under a rule with no name. A clean deck result would need both a faster deck and cells and a grid that pass it.
+V4.M5 and V5.M6 AUX rules) and 9 under a rule with no name. A clean deck result would need both a faster deck and
+cells and a grid that pass it.
 
 The configuration is of kind `models`, so `signoff` does not time the block itself. It judges the figures that the
 bench reads from the flow's own timing, routing and constraint reports.

@@ -52,7 +52,7 @@ Every figure in it comes from the lane model fitted to the schematic's block ben
 
 ### tt
 
-`make scan SCAN_CORNER=tt` ran on 2026-12-21 21:28 UTC at commit 63df04c with uncommitted changes. The model bench measured the blocks at tt and fitted the model, and the logic trained on it in 45.1 us to CTLE code 6, delay code 42 and trims 0 and 0, at 200 uApp on a 150 uA mean. The scan then ended done after about 159 us of clk500 time, in windows of 128 words (2048 bits a slicer), and the lane received 205526 d16 words in all, training included. The run took 2.7 CPU-minutes, 1.6 in the model bench and 1.1 in the scan's own training, scan, estimate and check, which took 1.1 minutes of wall time.
+`make scan SCAN_CORNER=tt` ran on 2026-12-21 22:28 UTC at commit 9e73031. The model bench measured the blocks at tt and fitted the model, and the logic trained on it in 45.1 us to CTLE code 6, delay code 42 and trims 0 and 0, at 200 uApp on a 150 uA mean. The scan then ended done after about 159 us of clk500 time, in windows of 128 words (2048 bits a slicer), and the lane received 205526 d16 words in all, training included. The run took 2.0 CPU-minutes, 1.1 in the model bench and 1.0 in the scan's own training, scan, estimate and check, which took 1.1 minutes of wall time.
 
 | figure | unit | slicer E | slicer O |
 |---|---|---|---|
