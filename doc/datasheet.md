@@ -1,6 +1,6 @@
 # Kauri receiver slice
 
-This datasheet is written by `doc/datasheet.py` (`make datasheet`) from the sign-off run in `/tmp/kauri-ci/build/signoff/kauri`, made at commit 9e73031, every input file as committed. Its `report.json` was written on 2026-12-21 at 23:17 UTC by signoff 1.6c, and the run's verdict is SIGNOFF OPEN. Ports, registers, the training sequence, the wire-load margins, the design review and the open items are taken from the project's own sources and guides as they stood when the datasheet was written on 2026-12-21.
+This datasheet is written by `doc/datasheet.py` (`make datasheet`) from the sign-off run in `/tmp/kauri-ci/build/signoff/kauri`, made at commit 9e73031, every input file as committed. Its `report.json` was written on 2026-12-21 at 23:17 UTC by signoff 1.6c, and the run's verdict is SIGNOFF OPEN. Ports, registers, the training sequence, the wire-load margins, the design review and the open items are taken from the project's own sources and guides as they stood when the datasheet was written on 2026-12-22.
 
 ## The IP
 
@@ -396,7 +396,7 @@ These items stand open in the project's pending list, each with its reason; no r
 
 | item | reason |
 |---|---|
-| `kauri:spec:flow_drc` | the flow bench does not run the platform's KLayout DRC deck, so drc_errors is not printed; the detailed router leaves 0 violations. The deck did not finish on this block: it stayed in rule ACTIVE.W.2 until the out-of-memory killer stopped it at 15.8 GB after 36.8 CPU-minutes (flat), and stalled in the same rule in KLayout's hierarchical mode. It flags 41 errors on the platform's own gcd example, in stock cells, cell abutments and the power grid's vias (guide Logic flow, section Limits; failure notes, Logic flow) |
+| `kauri:spec:flow_drc` | the flow bench does not run the platform's KLayout DRC deck, so drc_errors is not printed; the detailed router leaves 0 violations. The deck did not finish on this block: it stayed in rule ACTIVE.W.2 until the out-of-memory killer stopped it at 15.8 GB after 36.8 CPU-minutes (flat), and stalled in the same rule in KLayout's hierarchical and tiled modes. It flags 41 errors on the platform's own gcd example, in stock cells, cell abutments and the power grid's vias (guide Logic flow, section Limits; failure notes, Logic flow) |
 
 ### Parts of the specification not built yet
 
