@@ -190,15 +190,7 @@ def rows_table(values, verdicts):
              "|---" * (len(CORNERS) + 6) + "|"]
     for row, locked in results_table.load_rows():
         name = row["name"]
-        corners = row.get("corners", CORNERS)
-        conditions = " ".join(f"{key}={value:g}" for key, value in sorted(row.get("at", {}).items()))
-        cells = []
-        for corner in CORNERS:
-            where = f"{corner} {conditions}" if conditions else corner
-            if (name, where) in values:
-                cells.append(f"{values[(name, where)]:.4g}")
-            else:
-                cells.append("" if corner not in corners else "–")
+        conditions, cells = results_table.corner_cells(row, values)
         bench = row["figure"].split(".")[0]
         label = name if locked else f"{name} (own{', at ' + conditions if conditions else ''})"
         lines.append(f"| {cell(label)} | {cell(row.get('about', ''))} | {results_table.limit_text(row)} | "

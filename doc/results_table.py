@@ -63,21 +63,26 @@ def limit_text(row):
     return " and ".join(parts) or "reported"
 
 
+def corner_cells(row, values):
+    """A row's conditions, and its figure at each corner: blank where it does not hold, a dash where none was given."""
+    # a row at conditions of its own has its figures under the corner and those conditions
+    conditions = " ".join(f"{key}={value:g}" for key, value in sorted(row.get("at", {}).items()))
+    cells = []
+    for corner in CORNERS:
+        where = f"{corner} {conditions}" if conditions else corner
+        if (row["name"], where) in values:
+            cells.append(f"{values[(row['name'], where)]:.4g}")
+        else:
+            cells.append("" if corner not in row.get("corners", CORNERS) else "–")
+    return conditions, cells
+
+
 def table(values, verdicts):
     lines = ["| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status | bench |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for row, locked in load_rows():
         name = row["name"]
-        corners = row.get("corners", CORNERS)
-        # a row at conditions of its own has its figures under the corner and those conditions
-        conditions = " ".join(f"{key}={value:g}" for key, value in sorted(row.get("at", {}).items()))
-        cells = []
-        for corner in CORNERS:
-            where = f"{corner} {conditions}" if conditions else corner
-            if (name, where) in values:
-                cells.append(f"{values[(name, where)]:.4g}")
-            else:
-                cells.append("" if corner not in corners else "–")
+        conditions, cells = corner_cells(row, values)
         verdict = verdicts.get(name)
         if row.get("stretch"):
             status = "reported (stretch)"
