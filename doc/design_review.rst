@@ -329,9 +329,9 @@ error-free eye.
      - Cut solver work, never a check or a corner; ``doc/cpu_time.md`` gives the lane's time alone beside CI's.
      - ``/usr/bin/time`` of ``.ci/run`` on a clean clone; ``doc/cpu_time.md``.
      - Not met. CI took 229.1 CPU-minutes and 55.6 minutes on 8 cores, the flow 68.0 of them; without the flow
-       and the two new faults it would have taken about 156, against 228.8 before. On 2 cores it needs at least
-       115 minutes. ``make lane`` alone took 7.8 CPU-minutes (``doc/cpu_time.md``). The miss and its attempts are in
-       the pending list and the failure notes.
+       and the two new faults it would have taken about 156, against 228.8 before. On two of this machine's cores
+       CI took 119.8 minutes and 236.5 CPU-minutes. ``make lane`` alone took 7.8 CPU-minutes
+       (``doc/cpu_time.md``). The miss and its attempts are in the pending list and the failure notes.
    * - N9
      - On detectors at the low end of the slope range, or lighter than the nominal one, training ends in "no open
        eye" or "mean DAC at a rail".

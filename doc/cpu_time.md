@@ -21,12 +21,15 @@ beside it but the flow of the same CI on two other cores. In CI the lane at tt p
 |---|---|---|
 | `make lane` alone | 7.8 CPU-minutes | about 16 |
 | CI on 8 cores | 229.1 CPU-minutes, 55.6 minutes | about 460 CPU-minutes |
-| CI on 2 cores, estimated | at least 115 minutes | at least 230 minutes |
+| CI on 2 of these cores | 236.5 CPU-minutes, 119.8 minutes | about 240 minutes |
 
-The 2-core figure is CI's CPU time over two cores. Every bench but the flow runs one thread, and the flow's two
-threads kept 1.78 cores busy (4,080 CPU-seconds in 2,290 s), so a 2-core machine can do no better than CPU time
-over two. That fits 120 minutes on this machine by 5 minutes at most, and not on one twice as slow. The estimate is
-from this CI's measured CPU time; CI was not run on two cores.
+The 2-core figure is `.ci/run` on a clean clone of commit c8e97bf (the same circuits, benches and logic as
+9e73031) with an empty HOME, confined to two cores of the same machine with `taskset -c 0,1`, so that `signoff`
+ran two benches at a time; nothing else heavy ran beside it. It took 119.8 minutes and 236.5 CPU-minutes
+(`/usr/bin/time`), inside CI's 120 minutes by 15 seconds, with SIGNOFF OPEN and all four faults caught. The
+lanes took 7.6 to 8.5 CPU-minutes a corner there, against 6.9 to 7.5 on 8 cores. A machine twice as slow with 2
+cores would need about 240 minutes, so CI does not fit one. An earlier 2-core run was stopped after 40 minutes,
+because two lanes ran at half speed beside a KLayout DRC job on the other cores.
 
 ## Where the figures come from
 

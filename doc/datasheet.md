@@ -385,7 +385,7 @@ Three reviewers read the trained lane side by side: the analog path's margins, t
 | N5 | The flow would check the 1 GHz to 500 MHz crossing over 1.0 ns, with a hold check that does not exist; the stock frontend stops at the package; the reset enters both domains unsynchronised. | major | clk500 generated from clk1g's falling edges with the divider's delay from the demux bench as its source latency, `d16` input delays on clk1g from the trees' clock-to-output, synthesis through slang, and one reset synchroniser in each clock domain. | `flow` bench with the rows `flow_*` and own row `flow_crossing_window`; the planted fault `flow_clk500_default_edges.patch`; `tests/test_flow.py` times both constraint files on one crossing in OpenSTA. | Built. Worst setup slack 224 ps and hold slack 21 ps over the slow and fast corners under a 5 % derate, the crossing checked over 507.31 ps, 0 ps off the lane's, with 348 ps of slack, and no violation left after routing (CI). The planted fault moves the window by 500 ps and is caught. The platform's DRC deck is not run, so `flow_drc` stays pending. |
 | N6 | The model's agreement is judged after the limiter, where a CTLE response from code 3 in place of code 8 moves the eye by 0.1 %. | major | The model starts as the lane does, and an own row compares the eye at the LA's input within 20 %. | Own row on the eye at CTLE3's output, lane against model. | Not built yet; the front end's margin work. |
 | N7 | Slicer O's instant was taken from CK falling, but CKB, which clocks it, rises 0.8 to 1.2 ps earlier. | minor | The lane times slicer O from CKB's rising crossings and slicer E from CK's. | `tests/test_lane_measure.py`: a CKB that leads CK's falling edge moves O's instant, and a CKB that never crosses fails. | Built. `lane_sampling_offset` from -0.021 UI at tt to -0.038 UI at ss_hot against 0.1 (CI), from -0.018 and -0.034 when O was timed from CK falling. |
-| N8 | CI's CPU time depends on the machine, and it passed its 200 CPU-minutes before the flow and two more faults. | major | Cut solver work, never a check or a corner; `doc/cpu_time.md` gives the lane's time alone beside CI's. | `/usr/bin/time` of `.ci/run` on a clean clone; `doc/cpu_time.md`. | Not met. CI took 229.1 CPU-minutes and 55.6 minutes on 8 cores, the flow 68.0 of them; without the flow and the two new faults it would have taken about 156, against 228.8 before. On 2 cores it needs at least 115 minutes. `make lane` alone took 7.8 CPU-minutes (`doc/cpu_time.md`). The miss and its attempts are in the pending list and the failure notes. |
+| N8 | CI's CPU time depends on the machine, and it passed its 200 CPU-minutes before the flow and two more faults. | major | Cut solver work, never a check or a corner; `doc/cpu_time.md` gives the lane's time alone beside CI's. | `/usr/bin/time` of `.ci/run` on a clean clone; `doc/cpu_time.md`. | Not met. CI took 229.1 CPU-minutes and 55.6 minutes on 8 cores, the flow 68.0 of them; without the flow and the two new faults it would have taken about 156, against 228.8 before. On two of this machine's cores CI took 119.8 minutes and 236.5 CPU-minutes. `make lane` alone took 7.8 CPU-minutes (`doc/cpu_time.md`). The miss and its attempts are in the pending list and the failure notes. |
 | N9 | On detectors at the low end of the slope range, or lighter than the nominal one, training ends in "no open eye" or "mean DAC at a rail". | critical | The CTLE's range and the training cover 5 to 10 dB per decade and a lighter detector at every corner. | Training cases on the model over that range, at tt and ff_hot. | Not built yet; the front end's margin work. |
 
 ## Open items
@@ -408,7 +408,7 @@ These items stand open in the project's pending list, each with its reason; no r
 
 | item | reason |
 |---|---|
-| `ci_cpu_time` | CI took 229.1 CPU-minutes (55.6 minutes on 8 cores, commit 9e73031) against 200, with the flow (68.0) and four faults (10.7): wireload 34.5, lane 36.3, offset 20.5, clock about 15, chainoffset 14.5 (doc/cpu_time.md); on 2 cores it needs at least 115 minutes, CPU time over two, and about twice that on a machine twice as slow; make lane alone took 7.8 CPU-minutes. Attempts: one BLAS thread a process, the TIA noise deck from gmin stepping, fewer benches at once (dropped); the block benches' solver work (delaystep 2 ps, offset source stepping, chainoffset iterations, la 1 ps); the model's decks and real poles; the flow's pin access found once, the scan store as a ring, and a die at 30 % utilisation (no gain) (failure notes, Sign-off time and Logic flow) |
+| `ci_cpu_time` | CI took 229.1 CPU-minutes (55.6 minutes on 8 cores, commit 9e73031) against 200, with the flow (68.0) and four faults (10.7): wireload 34.5, lane 36.3, offset 20.5, clock about 15, chainoffset 14.5 (doc/cpu_time.md); on 2 cores of this machine (taskset, commit c8e97bf) CI took 119.8 minutes and 236.5 CPU-minutes, and a machine twice as slow would need about 240; make lane alone took 7.8 CPU-minutes. Attempts: one BLAS thread a process, the TIA noise deck from gmin stepping, fewer benches at once (dropped); the block benches' solver work (delaystep 2 ps, offset source stepping, chainoffset iterations, la 1 ps); the model's decks and real poles; the flow's pin access found once, the scan store as a ring, and a die at 30 % utilisation (no gain) (failure notes, Sign-off time and Logic flow) |
 | `tia_bandwidth_300ua` | the TIA reaches 7.5 GHz at ss_hot with a 300 uA mean against the 8 GHz budget (8.2 GHz at 150 uA, the rows' mean); the model takes the measured response at both means (review L5) |
 | `tia_power_ff` | one TIA half takes 1.07 mW at ff_cold and 1.12 mW at ff_hot against the 1.0 mW budget (tia bench); 0.88 to 0.98 mW at tt and ss |
 | `crossed_ctle_gain_8g` | the CTLE's gain at 8 GHz at code 15 is 9.55 dB at ss_hot with every resistor and capacitor 20 % low, against the +10 dB budget at ss (make crossed); its peaking row holds there at 16.6 dB |
