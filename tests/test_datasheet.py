@@ -165,7 +165,6 @@ def test_a_run_names_its_commit_and_the_inputs_that_differ_from_it(tmp_path):
     assert datasheet.run_commit(folder, {"inputs": changed}) == (head, ["b.sv", "c.py"])
     assert datasheet.run_commit(folder, {}) == (head, None)
     # an input named through another folder is the committed file
-    (tmp_path / "benches").mkdir(exist_ok=True)
     assert datasheet.run_commit(folder, {"inputs": {"benches/../a.sp": same["a.sp"]}}) == (head, [])
     assert datasheet.run_commit(folder, {"inputs": {"benches/../b.sv": same["a.sp"]}}) == (head, ["benches/../b.sv"])
 

@@ -86,7 +86,8 @@ Every figure in the table below comes from `signoff run signoff/kauri.toml` (the
 on 2026-12-21 at commit 9e73031. The analog rows come from the schematic. `training_time` and `ber_at_100uapp` come
 from the lane model fitted to the schematic's block benches in the same run, the `logic_*` rows from the logic's
 cocotb bench in Icarus, and the `flow_*` rows from the OpenROAD flow's own reports on the routed logic. The lane
-runs on the codes that the logic trained on that model at each corner. A blank cell is a corner the row does not hold at, and a dash is a figure
+runs on the codes that the logic trained on that model at each corner. A blank cell is a corner the row does not
+hold at, and a dash is a figure
 not measured yet. "(own)" marks the project's own rows, added from the design reviews and the crossed corners. You
 can run one bench at one corner with `signoff sim signoff/kauri.toml BENCH --corner CORNER`. `doc/results_table.py`
 writes the table from the figures and verdicts that the last `signoff run` left in `build/signoff/kauri`. The lane

@@ -309,9 +309,10 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **The platform's DRC deck did not finish on this block.** On the netlist of 33,300 cells it spent 25 of its first
   33 CPU-minutes in one rule (GATE.ACTIVE.S.4). On the routed block of 24,932 cells it passed that rule, reached
   ACTIVE.W.2 after about 7 CPU-minutes and stayed in that rule's `not_interacting` step until the kernel's
-  out-of-memory killer stopped it at 15.8 GB and 36.8 CPU-minutes. The same deck with KLayout's hierarchical mode
-  and two threads added ahead of its rules reached the same step after about 9 CPU-minutes and had grown to 6 GB
-  there, 7 CPU-minutes later, when it was stopped; in tiles of 10 µm on four threads it reached the same step and
-  had grown to 5.9 GB after 18 CPU-minutes in all, when it was stopped. It also flags 41 errors in the stock cells, grid vias and
-  abutments on the platform's own gcd example. The flow bench does not run it, so the `flow_drc` row has no figure
+  out-of-memory killer stopped it at 15.8 GB and 36.8 CPU-minutes, with a flow run and the run below taking about
+  14 GB of the machine's 23 beside it. The same deck with KLayout's hierarchical mode and two threads added ahead of
+  its rules reached the same step after about 9 CPU-minutes and had grown to 6 GB there, 7 CPU-minutes later, when
+  it was stopped; in tiles of 10 µm on four threads it reached the same step and had grown to 5.9 GB after 18
+  CPU-minutes in all, when it was stopped. It also flags 41 errors in the stock cells, grid vias and abutments on
+  the platform's own gcd example. The flow bench does not run it, so the `flow_drc` row has no figure
   and stays in the pending list with the router's own count of 0.

@@ -94,7 +94,8 @@ Every cell and net delay, clock and data, is derated by 5 % both ways (`set_timi
 ## Results
 
 These figures come from the flow bench in CI's `signoff run` of commit 9e73031 on 2026-12-21, on two cores; an
-earlier `make flow` on the same RTL gave the same slacks, counts and area. Every slack is taken from OpenSTA's reports on the routed block with the parasitics
+earlier `make flow` on the same RTL gave the same slacks, counts and area. Every slack is taken from OpenSTA's
+reports on the routed block with the parasitics
 that OpenRCX extracted, under the 5 % derate.
 
 | figure | slow | fast | row |
@@ -144,8 +145,8 @@ The bench does not run the platform's KLayout DRC deck, so it prints no `drc_err
 unmeasured. On an earlier netlist of this block (33,300 cells) the deck spent 25 of its first 33 CPU-minutes in one
 rule, GATE.ACTIVE.S.4, a third of the way through its 561 lines, without finishing. On the routed block of this page
 it stayed in rule ACTIVE.W.2, line 186, until the out-of-memory killer stopped it at 15.8 GB after 36.8
-CPU-minutes, and KLayout's hierarchical and tiled modes stalled in the same rule. On the platform's own gcd
-example, routed here in 2.3 minutes, it flags 41 errors: 22 of GATE.S.1 at cell abutments, 4 inside the stock
+CPU-minutes, with other runs holding about 14 GB beside it, and KLayout's hierarchical and tiled modes stalled in
+the same rule. On the platform's own gcd example, routed here in 2.3 minutes, it flags 41 errors: 22 of GATE.S.1 at cell abutments, 4 inside the stock
 flip-flop DFFHQx4 (LIG.S.4-5 and V1.S.4), 1 more of V1.S.4 at the top level, 5 in the power grid's via arrays (V2.M3,
 V4.M5 and V5.M6 AUX rules) and 9 under a rule with no name. A clean deck result would need both a faster deck and
 cells and a grid that pass it.
