@@ -92,3 +92,11 @@ FLOW_OUT ?= build/flow
 flow: .venv/ready
 	signoff sim $(CONFIG) flow --corner tt --out $(FLOW_OUT)
 	cp $(FLOW_OUT)/spec/flow/tt/flow_routed.png doc/plots/flow_routed.png
+
+# Bound the Q at the LA's input that the TIA allows behind an ideal equaliser, from the model bench's block data of
+# a signoff run at each corner, into doc/bound.md
+BOUND_RUNS ?= $(REPORT)/spec/model
+BOUND_RUN ?= the run in $(BOUND_RUNS)
+.PHONY: bound
+bound: .venv/ready
+	$(PYTHON) benches/bound.py --folder $(BOUND_RUNS) --run "$(BOUND_RUN)" --doc doc/bound.md

@@ -16,19 +16,19 @@ Npgate pgate pgate pgatesource vdd pmos_lvt nfin=5 asej=4.45e-15 adej=4.45e-15 p
 Rpgate vdd pgatesource {4k*rfac} $ 80 mV, matches the sources
 
 * degenerated pair
-Ntailp sourcep ibias tailsourcep vss nmos_lvt nfin=40 asej=3.56e-14 adej=3.56e-14 psej=2.226e-06 pdej=2.226e-06 $ 100 uA, five times the reference
-Rtailp tailsourcep vss {600*rfac} $ 60 mV, tail matching
-Ntailn sourcen ibias tailsourcen vss nmos_lvt nfin=40 asej=3.56e-14 adej=3.56e-14 psej=2.226e-06 pdej=2.226e-06 $ 100 uA, five times the reference
-Rtailn tailsourcen vss {600*rfac} $ 60 mV, tail matching
-Ninputp outn gatep sourcep vss nmos_lvt nfin=18 asej=1.602e-14 adej=1.602e-14 psej=1.038e-06 pdej=1.038e-06 $ 5.6 uA/fin, few fins on the LA input
-Ninputn outp gaten sourcen vss nmos_lvt nfin=18 asej=1.602e-14 adej=1.602e-14 psej=1.038e-06 pdej=1.038e-06 $ 5.6 uA/fin, few fins on the LA input
-Rdegeneration sourcep sourcen {750*rfac} $ scales as the CTLE's load, so the reach holds over corners
+Ntailp sourcep ibias tailsourcep vss nmos_lvt nfin=112 asej=9.968e-14 adej=9.968e-14 psej=6.114e-06 pdej=6.114e-06 $ 280 uA, 14 times the reference, reach over CTLE3's 1.4 kohm
+Rtailp tailsourcep vss {214*rfac} $ 60 mV, tail matching
+Ntailn sourcen ibias tailsourcen vss nmos_lvt nfin=112 asej=9.968e-14 adej=9.968e-14 psej=6.114e-06 pdej=6.114e-06 $ 280 uA, 14 times the reference, reach over CTLE3's 1.4 kohm
+Rtailn tailsourcen vss {214*rfac} $ 60 mV, tail matching
+Ninputp outn gatep sourcep vss nmos_lvt nfin=50 asej=4.45e-14 adej=4.45e-14 psej=2.766e-06 pdej=2.766e-06 $ 5.6 uA/fin, few fins on the LA input
+Ninputn outp gaten sourcen vss nmos_lvt nfin=50 asej=4.45e-14 adej=4.45e-14 psej=2.766e-06 pdej=2.766e-06 $ 5.6 uA/fin, few fins on the LA input
+Rdegeneration sourcep sourcen {268*rfac} $ scales as the CTLE's load, so the reach holds over corners
 
 * return the standing current
-Nsourcep outp pgate sourcepsource vdd pmos_lvt nfin=25 asej=2.225e-14 adej=2.225e-14 psej=1.416e-06 pdej=1.416e-06 $ 100 uA, half the tails
-Rsourcep vdd sourcepsource {800*rfac} $ 80 mV, halves the sources' mismatch
-Nsourcen outn pgate sourcensource vdd pmos_lvt nfin=25 asej=2.225e-14 adej=2.225e-14 psej=1.416e-06 pdej=1.416e-06 $ 100 uA, half the tails
-Rsourcen vdd sourcensource {800*rfac} $ 80 mV, halves the sources' mismatch
+Nsourcep outp pgate sourcepsource vdd pmos_lvt nfin=70 asej=6.23e-14 adej=6.23e-14 psej=3.846e-06 pdej=3.846e-06 $ 280 uA, the tail's current
+Rsourcep vdd sourcepsource {286*rfac} $ 80 mV, halves the sources' mismatch
+Nsourcen outn pgate sourcensource vdd pmos_lvt nfin=70 asej=6.23e-14 adej=6.23e-14 psej=3.846e-06 pdej=3.846e-06 $ 280 uA, the tail's current
+Rsourcen vdd sourcensource {286*rfac} $ 80 mV, halves the sources' mismatch
 
 * invert the sign bit
 Nsignn signbar code7 vss vss nmos_lvt nfin=4 asej=3.56e-15 adej=3.56e-15 psej=2.82e-07 pdej=2.82e-07 $ 1 kohm, 0.1 % of its 1 Mohm leg

@@ -3,20 +3,20 @@
 
 * StrongARM core
 Ntail tail clk vss vss nmos_lvt nfin=48 asej=4.272e-14 adej=4.272e-14 psej=2.658e-6 pdej=2.658e-6 $ keeps tail near ground
-Ninputp xp inp tail vss nmos_lvt nfin=12 asej=1.068e-14 adej=1.068e-14 psej=7.14e-7 pdej=7.14e-7 $ 7.2 mV sigma, 1 mV in 45 ps
-Ninputn xn inn tail vss nmos_lvt nfin=12 asej=1.068e-14 adej=1.068e-14 psej=7.14e-7 pdej=7.14e-7 $ matches input
-Ntrimp xp dacp tail vss nmos_lvt nfin=12 asej=1.068e-14 adej=1.068e-14 psej=7.14e-7 pdej=7.14e-7 $ input copy, trim stays linear
-Ntrimn xn dacn tail vss nmos_lvt nfin=12 asej=1.068e-14 adej=1.068e-14 psej=7.14e-7 pdej=7.14e-7 $ input copy, trim stays linear
-Nlatchp setb resetb xp vss nmos_lvt nfin=8 asej=7.12e-15 adej=7.12e-15 psej=4.98e-7 pdej=4.98e-7 $ regeneration
-Nlatchn resetb setb xn vss nmos_lvt nfin=8 asej=7.12e-15 adej=7.12e-15 psej=4.98e-7 pdej=4.98e-7 $ regeneration
-Nloadp setb resetb vdd vdd pmos_lvt nfin=6 asej=5.34e-15 adej=5.34e-15 psej=3.9e-7 pdej=3.9e-7 $ regeneration, holds losing side
-Nloadn resetb setb vdd vdd pmos_lvt nfin=6 asej=5.34e-15 adej=5.34e-15 psej=3.9e-7 pdej=3.9e-7 $ regeneration, holds losing side
+Ninputp xp inp tail vss nmos_lvt nfin=16 asej=1.424e-14 adej=1.424e-14 psej=9.3e-7 pdej=9.3e-7 $ 6.3 mV sigma, 1 mV in 38 ps at twice the wire load
+Ninputn xn inn tail vss nmos_lvt nfin=16 asej=1.424e-14 adej=1.424e-14 psej=9.3e-7 pdej=9.3e-7 $ matches input
+Ntrimp xp dacp tail vss nmos_lvt nfin=16 asej=1.424e-14 adej=1.424e-14 psej=9.3e-7 pdej=9.3e-7 $ input copy, trim stays linear
+Ntrimn xn dacn tail vss nmos_lvt nfin=16 asej=1.424e-14 adej=1.424e-14 psej=9.3e-7 pdej=9.3e-7 $ input copy, trim stays linear
+Nlatchp setb resetb xp vss nmos_lvt nfin=12 asej=1.068e-14 adej=1.068e-14 psej=7.14e-7 pdej=7.14e-7 $ regeneration, wire load a small share
+Nlatchn resetb setb xn vss nmos_lvt nfin=12 asej=1.068e-14 adej=1.068e-14 psej=7.14e-7 pdej=7.14e-7 $ regeneration, wire load a small share
+Nloadp setb resetb vdd vdd pmos_lvt nfin=4 asej=3.56e-15 adej=3.56e-15 psej=2.82e-7 pdej=2.82e-7 $ regeneration, holds losing side, light on setb
+Nloadn resetb setb vdd vdd pmos_lvt nfin=4 asej=3.56e-15 adej=3.56e-15 psej=2.82e-7 pdej=2.82e-7 $ regeneration, holds losing side, light on resetb
 Nprechargep setb clk vdd vdd pmos_lvt nfin=3 asej=2.67e-15 adej=2.67e-15 psej=2.28e-7 pdej=2.28e-7 $ resets outputs in 62 ps
 Nprechargen resetb clk vdd vdd pmos_lvt nfin=3 asej=2.67e-15 adej=2.67e-15 psej=2.28e-7 pdej=2.28e-7 $ resets outputs in 62 ps
 Nprechargexp xp clk vdd vdd pmos_lvt nfin=1 asej=8.9e-16 adej=8.9e-16 psej=1.2e-7 pdej=1.2e-7 $ partial reset, faster integration
 Nprechargexn xn clk vdd vdd pmos_lvt nfin=1 asej=8.9e-16 adej=8.9e-16 psej=1.2e-7 pdej=1.2e-7 $ partial reset, faster integration
 Nequalizex xp clk xn vdd pmos_lvt nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.74e-7 pdej=1.74e-7 $ erases last decision
-Nequalizeout setb clk resetb vdd pmos_lvt nfin=1 asej=8.9e-16 adej=8.9e-16 psej=1.2e-7 pdej=1.2e-7 $ erases last decision
+Nequalizeout setb clk resetb vdd pmos_lvt nfin=3 asej=2.67e-15 adej=2.67e-15 psej=2.28e-7 pdej=2.28e-7 $ erases last decision under doubled wire load
 Cw_tail tail 0 {cw}
 Cw_xp xp 0 {cw}
 Cw_xn xn 0 {cw}

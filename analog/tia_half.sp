@@ -14,8 +14,8 @@ Ccouple in gate {2p*cfac} $ large against the PMOS gate load
 Rgate gate vb1 {400k*rfac} $ 0.2 MHz with Ccouple
 
 * feedback and output level
-Rf out in {310*rfac} $ Zt about 290 ohm
-Rlift in vss {1.5k*rfac} $ lifts the output by Rf/Rlift of the input level
+Rf out in {450*rfac} $ Zt about 410 ohm, puts the noise floor ahead of the CTLE
+Rlift in vss {2.2k*rfac} $ lifts the output by Rf/Rlift of the input level, 0.2 as with the old Rf
 
 * decouple the cascode gate
 Cvb2 vb2 vss {2p*cfac} $ else the cascode gate follows the output through Cgd

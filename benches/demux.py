@@ -41,6 +41,11 @@ SAVED = (["v(vdd_dut)", "v(ck)", "v(clk4)", "v(clk2)", "v(clk1g)", "v(clk500)", 
          + [f"v(d{bit})" for bit in range(16)]
          + ["v(slow_q)", "v(fast_q)", "v(fixture_clk)", "v(fixture_d)", "v(fixture_q0)", "v(fixture_q1)"])
 
+# The bench slicers and the nodes of their trim ladders and gates, which start at their operating point
+BENCH_SLICERS = ["xslow", "xfast"]
+TRIM_NODES = ["dacp", "dacn"] + [f"ladder{side}{bit}" for side in "pn" for bit in range(7)]
+BENCH_COMMON_MODE = 0.45
+
 # Aborts, with an interrupted run
 ABORT_PATTERNS = NGSPICE_ABORTS + [r"interrupted"]
 
@@ -51,10 +56,15 @@ class DemuxError(Exception):
 
 # Deck
 
-def deck_text(header, netlist, parameters):
-    """The bench deck at the corner, with the given run parameters in place of the defaults."""
+def deck_text(header, netlist, parameters, start=None):
+    """The bench deck at the corner, with the given run parameters in place of the defaults.
+
+    start maps each trim node of the bench slicers to its starting voltage; without it the deck keeps its own.
+    """
     with open(DECK) as handle:
         text = handle.read()
+    if start is not None:
+        text = start_lines_replaced(text, start)
     hand_run = (".param vdd=0.70 rfac=1.0 cfac=1.0\n"
                 ".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n")
     if hand_run not in text:
@@ -72,6 +82,91 @@ def deck_text(header, netlist, parameters):
             raise DemuxError(f"the deck has no parameter {name}")
         text = re.sub(pattern, lambda match: f"{match.group(1)}{value:.6g}", text, count=1, flags=re.MULTILINE)
     return text
+
+
+# Start of the bench slicers
+
+def start_lines_replaced(text, start):
+    """The deck with its bench slicers' trim nodes started at the given voltages."""
+    missing = [node for node in TRIM_NODES if node not in start]
+    if missing:
+        raise DemuxError(f"no starting voltage for the trim nodes {', '.join(missing)}")
+    pattern = re.compile(r"^\.ic v\(xslow\..*\n(?:\+.*\n)*", re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise DemuxError("the deck has no single .ic line of the bench slicers")
+    lines = []
+    for slicer in BENCH_SLICERS:
+        lines.append(".ic " + " ".join(f"v({slicer}.{node})={start[node]:.6g}" for node in TRIM_NODES) + "\n")
+    return pattern.sub(lambda match: "".join(lines), text, count=1)
+
+
+def trim_start_deck(header, netlist, wireload):
+    """One bench slicer at its operating point: clock low, trim code 0, inputs at the bench's common mode."""
+    nodes = " ".join(f"v(xslicer.{node})" for node in TRIM_NODES)
+    return "\n".join([
+        "Demux bench slicer trim start",
+        f".include {header}",
+        f".include {netlist}",
+        f".param wireload={wireload:.6g}",
+        ".param cw={0.15f*cfac*wireload}",
+        f".param vcm={BENCH_COMMON_MODE}",
+        "Vsupply supply 0 {vdd}",
+        "Vinput source 0 {vcm}",
+        "Rinputp source inp {300*rfac}",
+        "Rinputn source inn {300*rfac}",
+        "Xslicer inp inn 0 q qb 0 0 0 0 0 0 0 0 supply 0 slicer",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"print {nodes}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def trim_start_values(text, vdd):
+    """Voltages of the trim nodes printed by the operating point, each within the supply."""
+    values = {}
+    for node in TRIM_NODES:
+        match = re.search(rf"^v\(xslicer\.{node}\)\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise DemuxError(f"the operating point gives no voltage for {node}")
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise DemuxError(f"garbled voltage of {node}: {match.group(1)!r}") from None
+        if not (np.isfinite(value) and -0.05 * vdd <= value <= 1.05 * vdd):
+            raise DemuxError(f"the voltage of {node}, {value:.4g} V, lies outside the supply of {vdd:.4g} V")
+        values[node] = value
+    return values
+
+
+def trim_start(folder, header, netlist):
+    """The bench slicers' trim nodes at their operating point at the corner and wire load."""
+    print("demux: operating point of the bench slicers' trim ladders", file=sys.stderr)
+    path = os.path.join(folder, "trim_start.sp")
+    with open(path, "w") as handle:
+        handle.write(trim_start_deck(header, netlist, wire_load()))
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    with open(os.path.join(folder, "trim_start.log"), "w") as log:
+        log.write(text)
+    if result.returncode != 0:
+        raise DemuxError(f"the trim start's ngspice exited with code {result.returncode}")
+    line = abort_line(text, ABORT_PATTERNS)
+    if line:
+        raise DemuxError(f"the trim start's ngspice aborted: {line}")
+    return trim_start_values(text, corner_supply(header))
+
+
+def corner_supply(header):
+    """The corner's supply voltage from its header."""
+    with open(header) as handle:
+        match = re.search(r"^\.param vdd=(\S+)", handle.read(), re.MULTILINE)
+    if not match:
+        raise DemuxError(f"{header} sets no supply voltage")
+    return float(match.group(1))
 
 
 def check_log(text, returncode):
@@ -97,13 +192,13 @@ def wire_load():
     return factor
 
 
-def run(folder, header, netlist, name, parameters):
+def run(folder, header, netlist, name, parameters, start):
     """Run the deck once and return time and the saved vectors."""
     # The deck's own wire-load default follows the header, so set the factor in its place
     parameters = {**parameters, "wireload": wire_load()}
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write(deck_text(header, netlist, parameters))
+        handle.write(deck_text(header, netlist, parameters, start))
     log_path = os.path.join(folder, f"{name}.log")
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -338,10 +433,11 @@ def rise_time(time, signal, low, high, after):
     return edges[1] - edges[0]
 
 
-def nominal(folder, header, netlist):
+def nominal(folder, header, netlist, start):
     """Figures of the nominal run."""
     print("demux: nominal run, PRBS7 with each slicer output 30 ps after its clock edge", file=sys.stderr)
-    time, waves = run(folder, header, netlist, "nominal", {"sweep": 0, "step": STEP, "stop_time": NOMINAL_STOP})
+    time, waves = run(folder, header, netlist, "nominal", {"sweep": 0, "step": STEP, "stop_time": NOMINAL_STOP},
+                      start)
     supply = waves["v(vdd_dut)"][-1]
     level = supply / 2
     even, odd, _ = demux_sources.patterns()
@@ -418,10 +514,11 @@ def walk_edge(bits, delays, wrong, late):
     raise DemuxError("the walk ends with no failing edge")
 
 
-def sweep(folder, header, netlist):
+def sweep(folder, header, netlist, start):
     """Latest and earliest passing edges of E, O and the lone cell: (delay, bit) for each walk."""
     print("demux: sweep run, every data source walks up to 70 ps late and 91 ps early", file=sys.stderr)
-    time, waves = run(folder, header, netlist, "sweep", {"sweep": 1, "step": STEP, "stop_time": SWEEP_STOP})
+    time, waves = run(folder, header, netlist, "sweep", {"sweep": 1, "step": STEP, "stop_time": SWEEP_STOP},
+                      start)
     level = waves["v(vdd_dut)"][-1] / 2
     even, odd, every = demux_sources.patterns()
     rises, falls = clock_edges(time, waves["v(ck)"], level, TCK0)
@@ -513,8 +610,9 @@ def main():
         if not os.path.isfile(path):
             sys.exit(f"demux: missing {path}")
     try:
-        nominal_figures = nominal(folder, header, netlist)
-        walks = sweep(folder, header, netlist)
+        start = trim_start(folder, header, netlist)
+        nominal_figures = nominal(folder, header, netlist, start)
+        walks = sweep(folder, header, netlist, start)
         result = figures(nominal_figures, walks)
     except DemuxError as error:
         sys.exit(f"demux: {error}")

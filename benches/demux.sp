@@ -171,8 +171,22 @@ Rslow_p slow_p_source slow_p {300*rfac}
 Rslow_n slow_n_source slow_n {300*rfac}
 Rfast_p fast_p_source fast_p {300*rfac}
 Rfast_n fast_n_source fast_n {300*rfac}
-Xslow slow_p slow_n ck slow_q slow_qb 0 0 0 0 0 0 0 0 vdd_bench 0 slicer
-Xfast fast_p fast_n ckb fast_q fast_qb 0 0 0 0 0 0 0 0 vdd_bench 0 slicer
+Xslow slow_p slow_n ck slow_q slow_qb 0 0 0 0 0 0 0 0 vdd_slicers 0 slicer
+Xfast fast_p fast_n ckb fast_q fast_qb 0 0 0 0 0 0 0 0 vdd_slicers 0 slicer
+
+* The slicers' trim gates hold 20 fF behind megohm ladders and settle over nanoseconds. Started from zero, the
+* ladders' charging left up to 6 mV between the trim gates for the whole run, enough to move the untrimmed
+* threshold past the 1 mV input at ff_hot. So the slicers run on a steady supply, with their ladders and trim
+* gates started at their operating point: benches/demux.py writes the corner's values in place of these, from tt.
+Vslicers vdd_slicers 0 {vdd}
+.ic v(xslow.dacp)=0.450045 v(xslow.dacn)=0.450096 v(xslow.ladderp0)=0.00351598 v(xslow.ladderp1)=0.00703196
++ v(xslow.ladderp2)=0.0140639 v(xslow.ladderp3)=0.0281278 v(xslow.ladderp4)=0.0562557 v(xslow.ladderp5)=0.112511
++ v(xslow.ladderp6)=0.225023 v(xslow.laddern0)=0.698039 v(xslow.laddern1)=0.696081 v(xslow.laddern2)=0.692166
++ v(xslow.laddern3)=0.684343 v(xslow.laddern4)=0.668705 v(xslow.laddern5)=0.637449 v(xslow.laddern6)=0.574973
++ v(xfast.dacp)=0.450045 v(xfast.dacn)=0.450096 v(xfast.ladderp0)=0.00351598 v(xfast.ladderp1)=0.00703196
++ v(xfast.ladderp2)=0.0140639 v(xfast.ladderp3)=0.0281278 v(xfast.ladderp4)=0.0562557 v(xfast.ladderp5)=0.112511
++ v(xfast.ladderp6)=0.225023 v(xfast.laddern0)=0.698039 v(xfast.laddern1)=0.696081 v(xfast.laddern2)=0.692166
++ v(xfast.laddern3)=0.684343 v(xfast.laddern4)=0.668705 v(xfast.laddern5)=0.637449 v(xfast.laddern6)=0.574973
 Xslow_load slow_q slow_load vdd_bench 0 driver
 Xfast_load fast_q fast_load vdd_bench 0 driver
 

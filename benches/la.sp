@@ -44,15 +44,15 @@ Vpattern pattern 0 dc 0 ac 1 pwl(0p {amp/2} 52.5p {amp/2} 72.5p {-amp/2} 115p {-
 Vctlecm ctlecm 0 {0.6*vdd}
 Epatternp drivep ctlecm pattern 0 0.5
 Epatternn driven ctlecm pattern 0 -0.5
-Rdrivep drivep ctleinp {630*rfac}
-Rdriven driven ctleinn {630*rfac}
+Rdrivep drivep ctleinp {315*rfac}
+Rdriven driven ctleinn {315*rfac}
 
-* CTLE3 at code 0
+* CTLE3 at code 0, where the CTLE holds it
 Vc3 c3 0 0
 Vc2 c2 0 0
 Vc1 c1 0 0
 Vc0 c0 0 0
-Xctle3 ctleinp ctleinn ctlep ctlen c3 c2 c1 c0 vddctle 0 ibctle3 ctle_stage rdeg=3.6k cdeg=5f
+Xctle3 ctleinp ctleinn ctlep ctlen c3 c2 c1 c0 vddctle 0 ibctle3 ctle_stage rdeg=1.12k cdeg=4.7f sliceweight=0.25
 
 * limiting amplifier, input current sensed for its capacitance
 Vsenseinp ctlep inp 0

@@ -42,6 +42,9 @@ STIMULUS_BITS = LATEST_END + 16
 # of the sampling offset's limit, and at 1.25 ps 0.14 ps at the fast corners, 2.2 % against the 2 % allowed, for
 # about a tenth less CPU time. So the lane runs at the reference step.
 TIME_STEP = 1e-12
+# shunt on every node, and the firmer one of a second start
+SHUNT = 1e9
+RETRY_SHUNT = 1e8
 REFERENCE_STEP = 1e-12
 CANDIDATE_STEP = 1.25e-12
 
@@ -66,6 +69,11 @@ LOGIC = ["benches/lane_logic.sv", "rtl/rx_deser2.sv"]
 SAVED = (["v(xlane.slicep)", "v(xlane.slicen)", "v(xlane.ck)", "v(xlane.ckb)", "v(clk500)", "i(vdd)"]
          + [f"v(word{bit})" for bit in range(WORD_BITS)])
 
+# The LA's input (CTLE3's output, with the offset DAC on it), written to a file of its own as one difference
+LA_INPUT_NODES = ["v(xlane.ctlep)", "v(xlane.ctlen)"]
+LA_INPUT = "v(xlane.ctlep)-v(xlane.ctlen)"
+LA_INPUT_FILE = "lane_la_input.txt"
+
 # The pause that the stop on the logic's flag asks for. ngspice reports it with the last message of the run, which may
 # be an earlier time point's non-convergence that a smaller step has since cured.
 FLAG_PAUSE = (r"condition met: stop\s+when v\(last_word\)[^\n]*\n\s*doAnalyses: [^\n]*\n\s*"
@@ -74,6 +82,10 @@ FLAG_PAUSE = (r"condition met: stop\s+when v\(last_word\)[^\n]*\n\s*doAnalyses: 
 
 class LaneError(Exception):
     """A run that cannot give a figure."""
+
+
+class OperatingPointError(LaneError):
+    """A run whose transient found no operating point."""
 
 
 # Stimulus
@@ -194,7 +206,8 @@ Alogic_flag [last_word_d] [last_word] flag_to_analog
 
 # Deck
 
-def write_deck(folder, header, netlist, codes, vdd, wireload=1.0, behavioural=False, step=TIME_STEP):
+def write_deck(folder, header, netlist, codes, vdd, wireload=1.0, behavioural=False, step=TIME_STEP,
+               shunt=SHUNT):
     """Write the lane deck and its logic; return the deck's path, the bits sent and the latest stop time."""
     if not wireload > 0:
         raise LaneError(f"wire-load factor {wireload} is not positive")
@@ -247,7 +260,7 @@ def write_deck(folder, header, netlist, codes, vdd, wireload=1.0, behavioural=Fa
 
 * The gates used as load capacitors leave inner device nodes singular at DC, and the dynamic TSPC nodes are
 * bistable, so the operating point converges only with a 1 Gohm shunt on every node. It draws under 1 nA a node.
-.option rshunt=1e9
+.option rshunt={shunt:.3g}
 .option klu
 
 * supply
@@ -283,13 +296,14 @@ Xlane vdd 0 pad clkinp clkinn iref rst {' '.join(ports)} {' '.join(outputs)} clk
 
 {logic_lines(vdd)}
 
-.save {' '.join(SAVED)} v(last_word)
+.save {' '.join(SAVED)} {' '.join(LA_INPUT_NODES)} v(last_word)
 .tran {step:.3g} {fallback:.6g} 0 {step:.3g}
 .control
 set xtrtol=7
 stop when v(last_word) > {vdd / 2:.6g}
 run
 wrdata lane_waves.txt {' '.join(SAVED)}
+wrdata {LA_INPUT_FILE} {LA_INPUT}
 .endc
 .end
 """
@@ -321,7 +335,7 @@ def check_log(text, returncode):
         raise LaneError(f"ngspice aborted: {line}")
     line = lost_operating_point(text)
     if line:
-        raise LaneError(f"ngspice found no operating point: {line}")
+        raise OperatingPointError(f"ngspice found no operating point: {line}")
     if "Transient" not in text and "transient" not in text:
         raise LaneError("ngspice log shows no transient analysis")
 
@@ -525,16 +539,44 @@ def measure(time, waves, bits, vdd, aperture=0.0):
     }, (phases, lowest_one, highest_zero)
 
 
+def la_input_eye(time, differential, bits, end, payload=PAYLOAD_BITS):
+    """Eye height at the LA's input over the payload that ends at bit end, measured as the slicer eye is, in mV."""
+    try:
+        phases, lowest_one, highest_zero = eye_profile(time, differential, bits, DATA_START, end - payload, end)
+    except EyeError as error:
+        raise LaneError(f"LA input: {error}") from error
+    height, _, _, _ = eye_figures(phases, lowest_one, highest_zero)
+    return height * 1e3
+
+
+def read_la_input(folder, stop):
+    """The LA input's waveform that the run wrote: times and the one difference vector."""
+    time, waves = read_waves(os.path.join(folder, LA_INPUT_FILE), [LA_INPUT], stop)
+    return time, waves[LA_INPUT]
+
+
 def run_lane(folder, header, netlist, vdd, codes, wireload=1.0, behavioural=False, step=TIME_STEP, aperture=0.0):
     """Run the transistor lane on the given codes and return its figures and eye profile."""
     print(f"lane: codes {codes}, step {step * 1e12:.3g} ps", file=sys.stderr)
     deck, bits, _ = write_deck(folder, header, netlist, codes, vdd, wireload, behavioural, step)
     print(f"lane: running {deck}", file=sys.stderr)
-    run_ngspice(folder, deck)
+    try:
+        run_ngspice(folder, deck)
+    except OperatingPointError as error:
+        # Every gmin and source stepping can fail at some codes with the 1 Gohm shunt; 100 Mohm holds the floating
+        # nodes firmer and still draws under 10 nA a node, a time constant of 100 ns on a 1 fF node.
+        print(f"lane: {error}; running again with a {RETRY_SHUNT:.3g} ohm shunt on every node", file=sys.stderr)
+        deck, bits, _ = write_deck(folder, header, netlist, codes, vdd, wireload, behavioural, step, RETRY_SHUNT)
+        run_ngspice(folder, deck)
+        print("lane_operating_point_retries = 1")
     print("lane: reading the waveforms", file=sys.stderr)
     # the run reaches at least the earliest payload end; measure() checks that the payload's last word registered
     time, waves = read_waves(os.path.join(folder, "lane_waves.txt"), SAVED, DATA_START + EARLIEST_END * UI)
-    return measure(time, waves, bits, vdd, aperture)
+    figures, profile = measure(time, waves, bits, vdd, aperture)
+    print("lane: the eye at the LA's input", file=sys.stderr)
+    time, differential = read_la_input(folder, DATA_START + EARLIEST_END * UI)
+    figures["la_input_eye_height_mv"] = la_input_eye(time, differential, bits, figures["payload_end_bit"])
+    return figures, profile
 
 
 def trained_codes(folder, header, netlist, wireload=1.0):
@@ -564,6 +606,23 @@ def model_eye_error(parameters, codes, end, height_mv):
     if height_mv <= 0:
         raise LaneError(f"the transistor eye is closed ({height_mv:.3g} mV), so the model cannot be compared")
     return eye["height_mv"], 100.0 * abs(eye["height_mv"] - height_mv) / height_mv
+
+
+def model_la_input_error(parameters, codes, end, height_mv):
+    """The model's eye height at the LA's input against the transistors', same codes, same bits; the error is
+    signed, in per cent."""
+    from training import merged_conditions, reference_eye
+    model_codes = {name: codes[name] for name in CODE_NAMES}
+    eye = reference_eye(parameters, model_codes, merged_conditions({}), tap=True, first=end - PAYLOAD_BITS)
+    return eye["height_mv"], signed_error_pct(eye["height_mv"], height_mv)
+
+
+def signed_error_pct(model_mv, lane_mv):
+    """The model's figure less the transistors', as a share of the transistors'."""
+    if not lane_mv > 0:
+        raise LaneError(f"the transistor eye at the LA's input is closed ({lane_mv:.3g} mV), so the model cannot be "
+                        "compared")
+    return 100.0 * (model_mv - lane_mv) / lane_mv
 
 
 def main():
@@ -603,6 +662,9 @@ def main():
             print("lane: the model's eye at the same codes", file=sys.stderr)
             figures["model_eye_height_mv"], figures["model_eye_error_pct"] = model_eye_error(
                 parameters, codes, figures["payload_end_bit"], figures["eye_height_mv"])
+            print("lane: the model's eye at the LA's input", file=sys.stderr)
+            figures["model_la_input_eye_height_mv"], figures["model_la_input_error_pct"] = model_la_input_error(
+                parameters, codes, figures["payload_end_bit"], figures["la_input_eye_height_mv"])
     except LaneError as error:
         sys.exit(f"lane: {error}")
 

@@ -47,7 +47,7 @@ Vcode1 code1 0 {vdd}
 Vcode0 code0 0 0
 
 * CTLE1
-Xctle1 outa outb ctle1p ctle1n ctlecode3 ctlecode2 ctlecode1 ctlecode0 vddctle 0 ibctle1 ctle_stage rdeg=2.2k cdeg=650f
+Xctle1 outa outb ctle1p ctle1n ctlecode3 ctlecode2 ctlecode1 ctlecode0 vddctle 0 ibctle1 ctle_stage rdeg=1.1k cdeg=2.6p cfixed=0.0115 rfilter=5k cfilter=1p
 Vctlecode3 ctlecode3 0 {vdd}
 Vctlecode2 ctlecode2 0 {vdd}
 Vctlecode1 ctlecode1 0 {vdd}

@@ -54,6 +54,7 @@ CONDITIONS = {
     "offsets": {},
     "seed": 1,
     "limit_us": 120.0,
+    "detector": None,
 }
 OFFSET_NAMES = ["tia_ua", "ctle1_mv", "la_input_mv", "slicer_even_mv", "slicer_odd_mv"]
 
@@ -324,6 +325,8 @@ def reference_eye(parameters, codes, conditions, tap=False, first=EYE_FIRST_BIT)
     bits = pattern_bits(conditions["pattern"], last + 40)
     start = DATA_START + conditions["data_phase_ui"] * UI
     model = model_for(parameters, codes, conditions)
+    # the photocurrent holds its mean before the data, as in the transistor lane
+    model.set_input(before_data="mean")
     time, values = model.waveform(bits, start + (last + 14) * UI, tap=tap)
     sent = bits ^ np.uint8(bool(conditions["inverted"]))
     phases, lowest_one, highest_zero = eye_profile(time, values, sent, start, first, last)
@@ -418,11 +421,9 @@ EDGE_Q = 2.2
 
 
 def noise_at_la_input_mv(parameters, code):
-    """rms noise at the LA's input at a CTLE code: the TIA's measured input noise and the slicer's own, referred."""
-    from model.eye import chain_noise, la_gain
-    from model.run import measured_density
-    chain = chain_noise(parameters, code, measured_density(parameters), at_la_input=True)
-    return math.hypot(chain, parameters.slicer_noise / la_gain(parameters)) * 1e3
+    """rms noise at the LA's input at a CTLE code: the whole chain's measured noise and the slicer's own, referred."""
+    from model.eye import la_input_sigma
+    return la_input_sigma(parameters, code) * 1e3
 
 
 def sampling_failures(offsets, limit=SAMPLING_LIMIT_UI):
@@ -525,11 +526,35 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+# Corners at which the model bench also trains on the detector variants of tests/cases/detectors.json
+DETECTOR_CORNERS = ("tt", "ff_hot")
+
+
+def detector_trainings(parameters, folder):
+    """Train on each detector variant at this corner; print each result, the count that ended done and the count
+    run."""
+    from detectors import load_detectors
+    names = list(load_detectors())
+    done = 0
+    for name in names:
+        print(f"model: training on the {name} detector", file=sys.stderr)
+        result = train(parameters, {"mean_ua": 150.0, "swing_uapp": 200.0, "data_phase_ui": 0.0, "detector": name},
+                       os.path.join(folder, f"training_{name}"))
+        done += result["status"] == DONE
+        time = "" if result["train_time_us"] is None else f" after {result['train_time_us']:.2f} us"
+        print(f"model: detector {name}: {result['status_name']} in step {result['step_name']}{time}, codes "
+              f"{result['codes']}", file=sys.stderr)
+    print_figure("detector_trainings_done", done)
+    print_figure("detector_trainings_run", len(names))
+    print_figure("detector_trainings_missed", len(names) - done)
+
+
 def model_bench():
     from model.eye import ber_estimate, flatness
     from model.measure import MeasurementError
+    from detectors import DetectorError
     from model.rational import FitError
-    from model.run import flat_density, measured_density
+    from model.run import chain_figures, flat_density, measured_density
 
     try:
         folder, header, netlist = corner_inputs()
@@ -538,6 +563,11 @@ def model_bench():
                        os.path.join(folder, "training"))
     except (TrainingError, MeasurementError, FitError, OSError) as error:
         sys.exit(f"model: {error}")
+    if os.environ.get("SIGNOFF_CORNER") in DETECTOR_CORNERS:
+        try:
+            detector_trainings(parameters, folder)
+        except (TrainingError, DetectorError, OSError) as error:
+            sys.exit(f"model: {error}")
 
     # A training that ends in a failing status has no training time and no trained codes. Every simulation ran, so
     # the bench ends normally with no figure for the rows that need one: the design, not the bench, failed.
@@ -570,6 +600,13 @@ def model_bench():
     print_figure("tia_noise_ua_rms", parameters.tia_noise_rms * 1e6)
     ripple, _, _ = flatness(parameters, codes["ctle"])
     print_figure("flatness_db", ripple)
+
+    print("model: the whole chain's noise, BER estimates and the CTLE code's openings", file=sys.stderr)
+    figures, openings = chain_figures(parameters, codes)
+    for name, value in figures.items():
+        print_figure(name, value)
+    print("model: openings at 1e-12 by CTLE code, mV: " + ", ".join(f"{value:.1f}" for value in openings),
+          file=sys.stderr)
     print_figure("cpu_s", cpu_seconds())
 
 

@@ -36,12 +36,14 @@ delay edge needs only a few errors. Settling starts only once the delay line has
 that asks for a new seed gets one midway through its settling.
 
 From step 3 on, a window counts as open when each slicer holds at most 8 errors in a 128-word window, or 4 in a
-64-word one: the eye's contour at an error ratio of about 4e-3. A rule of zero errors reads a noisy eye as closed.
+64-word one: the eye's contour at an error ratio of about 4e-3. Step 5 also finds error-free edges at its
+finalists (see CTLE ranking at the target rate). A rule of zero errors reads a noisy eye as closed.
 At 200 uApp and the fast hot corner the model puts 1.6 mV rms of noise against an eye 12 mV tall at the LA's
 input, and every code of the CTLE search then opened by 2 offset codes or less, under the 4 that count as an eye.
-The contour is wider than the error-free span by about 0.6 noise sigma each side, which is the same at every code,
-so codes still compare fairly. A search can end a window once either slicer passes its limit, or once every
-slicer it still searches has passed it. The margin scan keeps the rule of zero errors.
+The contour is wider than the error-free span by about 0.9 noise sigma each side, and the noise differs between
+CTLE codes, so step 5 ranks its finalists by an opening extrapolated from both contours. A search can end a window
+once either slicer passes its limit, or once every slicer it still searches has passed it. The margin scan keeps
+the rule of zero errors.
 
 Sequence
 --------
@@ -73,8 +75,10 @@ Step 1b reports as step 8 in the status register.
      - no open eye at any code, or no signal if a whole window then holds fewer than 256 or more than 3840 ones
    * - 3
      - Finds the upper and lower error edges of the mean DAC within 128 codes of its value, by binary search to
-       2 codes, and sets it to their midpoint.
-     - mean DAC at a rail, if an edge lies at the end of the search
+       2 codes, and sets it to their midpoint. An edge that lies beyond the search's reach leaves the last
+       error-free code of the reach in its place, so an eye wider than the reach is centred between the edge
+       found and that code.
+     - mean DAC at a rail, if an edge search runs to the mean DAC's code 0 or 511 with no error
    * - 4
      - Finds each trim's upper and lower edges from its own slicer's errors, both slicers at once, and sets each
        trim to its midpoint.
@@ -84,8 +88,11 @@ Step 1b reports as step 8 in the status register.
        lower edges of the offset code by binary search to 1 code, from errors of both slicers, within 32 codes of
        the start, which takes 5 steps each side. A code whose start point reads errors counts as closed. The walk
        starts at the locked code, goes up to 15, then down from the code below it to 0, and each code starts at
-       its open neighbour's midpoint. The code with the widest opening is kept (the first one visited, if two tie),
-       and the offset is set to that code's own midpoint.
+       its open neighbour's midpoint. The 2 codes with the widest openings (the first visited ahead, if two tie)
+       are the finalists. At each, the search steps inward from each edge, one offset code a window, to the
+       first window with no error, at most 2 probes a side. The finalist with the widest opening extrapolated to
+       an error ratio of 1e-12 is kept (the wider one, if they tie), and the offset is set to that code's own
+       midpoint.
      - no open eye at any code, if no code opens by 4 codes or more; offset at a rail, if the kept code's edge
        lies at the end of its search, 31 codes from its start or at the end of the offset code
    * - 6
@@ -94,6 +101,36 @@ Step 1b reports as step 8 in the status register.
    * - 7
      - Centres the delay again, as in step 2.
      - done
+
+CTLE ranking at the target rate
+-------------------------------
+
+The noise at the LA's input differs between CTLE codes, so the code that opens widest at the 4e-3 contour need not
+open widest at an error ratio of 1e-12. Step 5 therefore ranks its finalists by the opening that two contours
+extrapolate to Q 7.03, the Q of 1e-12.
+
+Each edge that a binary search finds is the last code that passed, with the next code out failing, so it sits
+where a window passes about half the time. You get each contour's Q from the window's statistics. A slicer
+counts 2048 bits in a 128-word window, and near an edge only the bits of one level, about 1024, can fail. A
+window passes the 4e-3 rule when both slicers hold at most 8 errors, which happens half the time when each slicer
+passes with a chance of 0.707, that is at a Poisson mean of 7.17 errors in 1024 bits: an error ratio of 7.0e-3
+and Q 2.46. A window is error-free half the time at a mean of ln 2 / 2 errors a slicer: 3.4e-4 and Q 3.40.
+
+With Gaussian noise of sigma at an edge, the threshold at Q lies Q times sigma inside the noiseless level, so the
+gap between the two contours is (3.40 - 2.46) sigma. Extrapolated to Q 7.03, each edge lies (7.03 - 3.40) /
+(3.40 - 2.46) = 3.86 gaps inside the error-free edge, and the opening is
+
+    opening at 1e-12 = opening at 4e-3 - 4.86 x (upper gap + lower gap)
+
+in offset codes. The logic works this in sixteenths of a code, as 16 times the 4e-3 opening less 78 times the sum
+of the gaps, in 14 bits. A side whose 4e-3 edge window held no error has a gap of 0 and takes no probe. A side
+whose 2 probes both held errors counts a gap of 3, the least it can have. The kept offset is the midpoint of the
+4e-3 edges, which is also that of the extrapolated edges when the noise is the same at both levels.
+
+Each gap is a whole number of offset codes, so one code of gap moves a finalist's extrapolated opening by 4.86
+codes, and the ranking tells the finalists apart only when their gaps differ by a code or more. The ranking
+chooses between the 2 finalists only, and a code outside them is never probed. These limits keep the worst case
+inside the design's budget of 90 us, since 3 finalists would take 4 windows more, 90.39 us in all.
 
 Before any rail or no-eye verdict of steps 1b to 6, training counts one window of 128 words with both trims at 0,
 and if that window holds fewer than 256 or more than 3840 ones, the status reads no signal in that step instead.
@@ -207,7 +244,7 @@ A window of 128 words with its hand-over to the next takes 146 cycles of clk500 
 cycles. The table counts every window whole, as if no window stopped at an error, every search took its longest
 path, the lock came at the last attempt, both delay centrings looked for a second eye, and every check needed its
 second window. It bounds the delay walks, one cycle a line, and counts the control cycles between windows of each
-step, from the last window of the step before it. This worst case is 86.84 us. The tests in ``tests/logic`` check
+step, from the last window of the step before it. This worst case is 89.20 us. The tests in ``tests/logic`` check
 the table's sums, and check each step of a training against its rows. A rail or no-eye verdict of steps 1b to 6
 then takes one more window of 128 words (146 cycles, 0.29 us). That window ends a failing training, never one that
 ends done, and it counts against the whole training's time-out at 100 us, not against the step's.
@@ -273,12 +310,12 @@ ends done, and it counts against the whole training's time-out at 100 us, not ag
      - 2050
      - 4.10
    * - 5, CTLE search and check
-     - 178
+     - 186
      - 0
      - 0
-     - 85
-     - 26073
-     - 52.15
+     - 97
+     - 27253
+     - 54.51
    * - 6, trims at the kept code and check
      - 14
      - 0
@@ -294,17 +331,18 @@ ends done, and it counts against the whole training's time-out at 100 us, not ag
      - 2758
      - 5.52
    * - total
-     - 224
+     - 232
      - 117
      - 979
-     - 145
-     - 43422
-     - 86.84
+     - 157
+     - 44602
+     - 89.20
 
 The lock attempts walk the delay line from wherever it stood to code 0 (63 lines at most) and then 56 lines for each
 CTLE code. A centring probes each edge of the first eye at most 6 times, hunts 6 times, and takes 2 probes for the
 near edge and 6 for the far edge of the second eye; its walks come to at most 318 lines. The CTLE search takes 11
-windows at each of 16 codes: the start point and 5 probes for each edge.
+windows at each of 16 codes (the start point and 5 probes for each edge) and then 2 probes inward of each edge of
+its 2 finalists.
 
 Each step times out a quarter above its own worst case, and the whole training at 50000 cycles (100 us). The
 status then names the step that was running, and every search is stopped. A time-out in a delay centring leaves the
@@ -338,8 +376,8 @@ lane.
      - 2050
      - 2562
    * - 5
-     - 26073
-     - 32591
+     - 27253
+     - 34066
    * - 6
      - 2050
      - 2562
@@ -374,9 +412,13 @@ against events while idle and while busy, the scan's ring of results against 65 
 and a scan cut short after 10 codes, and the whole logic against a lane reduced to a diamond eye of known
 centre, with its light lost after training and in steps 1b and 5. A reset test fails on any unknown output of
 ``rx_logic`` after reset and reports their count. The planted logic fault's patch has a test of its own that applies
-it to a copy of the logic and lints the copy.
+it to a copy of the logic and lints the copy. A second planted fault, a CTLE search that keeps the lock code, has a
+test that applies it to a copy and runs the lighter detector's case alone on the copy, against a lane fitted at tt
+and kept in ``tests/cases``, and that case must fail on it.
 
-The logic's bench against the lane's model must also hold these cases.
+The logic's bench against the lane's model must also hold these cases. Every case that must end done also counts
+the trained model lane's own errors over 50 windows, 102400 bits a slicer, after training, and fails on any error,
+so a lane at an error ratio of 1e-4 fails with a chance of about 1 - 5e-5.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +432,13 @@ The logic's bench against the lane's model must also hold these cases.
      - Trains to error-free codes.
    * - Several data phases, CTLE choice
      - The chosen code's centred eye is within tolerance of the best code's.
+   * - Kept CTLE code at the target rate, at data phase 0
+     - The kept code lies within one code of the code whose statistical eye at the LA's input opens widest at
+       an error ratio of 1e-12 in the model, with 1 ps rms of jitter.
+   * - Detectors of 5 and 10 dB per decade with 16.3 dB at 8 GHz, and a lighter one of 8 dB at 8 GHz
+     - Trains to error-free codes. On the lighter detector, whose best code lies furthest from the lock code,
+       the kept code also lies within one code of the best at 1e-12. The model bench runs the same three
+       detectors at tt and ff_hot.
    * - Loss of light just before the last check, and before a restart of the checker
      - Training reports no signal or lock lost, never success.
    * - Loss of light after training

@@ -2,9 +2,11 @@
 import math
 
 import numpy as np
-from scipy.special import log_ndtr
+from numba import njit
+from scipy.special import log_ndtr, ndtr
 
 from model.lane import CLOCK_PERIOD, LaneModel, clock_phases
+from model.noise import chain_noise_rms, noise_shares  # noqa: F401
 from model.stimulus import DATA_START, UI, prbs7
 
 PREAMBLE_BITS = 64
@@ -76,7 +78,7 @@ def lane_eye(parameters, codes, mean_ua=150.0, swing_uapp=200.0, first=PREAMBLE_
     bits = prbs7(last + 40)
     model = LaneModel(parameters)
     model.set_codes(**codes)
-    model.set_input(mean_ua=mean_ua, swing_uapp=swing_uapp)
+    model.set_input(mean_ua=mean_ua, swing_uapp=swing_uapp, before_data="mean")
     stop = DATA_START + (last + 14) * UI
     time, values = model.waveform(bits, stop)
     phases, lowest_one, highest_zero = eye_profile(time, values, bits, DATA_START, first, last)
@@ -113,6 +115,12 @@ def flatness(parameters, code, low=0.1e9, high=8e9):
     frequency = np.logspace(np.log10(low), np.log10(high), 400)
     magnitude = 20 * np.log10(np.abs(pad_response(parameters, code, frequency)))
     return float((magnitude.max() - magnitude.min()) / 2), frequency, magnitude
+
+
+def flatness_pp(parameters, code, low=0.1e9, high=8e9):
+    """The whole peak-to-peak of the same magnitude, in dB."""
+    ripple, _, _ = flatness(parameters, code, low, high)
+    return 2 * ripple
 
 
 # Statistical eye
@@ -168,6 +176,28 @@ def chain_noise(parameters, code, density, high=12e9, at_la_input=False):
     return float(np.sqrt(np.trapezoid(density(frequency) ** 2 * np.abs(response) ** 2, frequency)))
 
 
+@njit(error_model="numpy")
+def add_cursors(probability, shifts):
+    """Mix a distribution on a grid with itself moved by each shift (in cells, split between the two nearest
+    cells), half and half, one shift after another."""
+    size = probability.shape[0]
+    for shift in shifts:
+        whole = math.floor(shift)
+        fraction = shift - whole
+        moved = np.zeros(size)
+        for index in range(size):
+            value = probability[index]
+            if value == 0.0:
+                continue
+            target = index + whole
+            if 0 <= target < size:
+                moved[target] += (1 - fraction) * value
+            if 0 <= target + 1 < size:
+                moved[target + 1] += fraction * value
+        probability = 0.5 * probability + 0.5 * moved
+    return probability
+
+
 def isi_distribution(cursors, spacing):
     """Probability of each voltage on a grid for the sum of independent cursors, each there with half a chance."""
     zero = int(np.ceil(np.sum(np.abs(cursors)) / spacing)) + 1
@@ -175,19 +205,7 @@ def isi_distribution(cursors, spacing):
     grid = spacing * (np.arange(size) - zero)
     probability = np.zeros(size)
     probability[zero] = 1.0
-    for cursor in cursors:
-        shift = cursor / spacing
-        whole = math.floor(shift)
-        fraction = shift - whole
-        moved = np.zeros(size)
-        if whole >= 0:
-            moved[whole:] += (1 - fraction) * probability[:size - whole]
-            moved[whole + 1:] += fraction * probability[:size - whole - 1]
-        else:
-            moved[:size + whole] += (1 - fraction) * probability[-whole:]
-            moved[:size + whole + 1] += fraction * probability[-whole - 1:]
-        probability = 0.5 * probability + 0.5 * moved
-    return grid, probability
+    return grid, add_cursors(probability, np.asarray(cursors, dtype=float) / spacing)
 
 
 def log_error_rate(levels, probability, threshold, sigma, one):
@@ -209,19 +227,28 @@ def log_statistical_ber(main, cursors, level, threshold, sigma, spacing):
     return np.logaddexp(one, zero) - np.log(2)
 
 
-def ber_estimate(parameters, codes, swing_uapp, noise_density, jitter=1e-12, mean_ua=150.0, cursors=256,
+def la_input_sigma(parameters, code, noise_density=None):
+    """rms noise at the LA's input at a CTLE code: the whole chain's measured noise, or an input noise (one-sided
+    density in A/rtHz, a function of frequency) through the chain, with the slicer's own divided by the LA's
+    gain."""
+    if noise_density is None:
+        chain = chain_noise_rms(parameters, code)
+    else:
+        chain = chain_noise(parameters, code, noise_density, at_la_input=True)
+    return math.hypot(chain, parameters.slicer_noise / la_gain(parameters))
+
+
+def ber_estimate(parameters, codes, swing_uapp, noise_density=None, jitter=1e-12, mean_ua=150.0, cursors=256,
                  spacing=None, best=False):
     """log10 of the estimated BER of random data at the E slicer's sampling instant and threshold.
 
     The LA limits, so it keeps the sign of its input and squares up what its own bandwidth would smear: the
     decision is taken at the LA's input, an LA group delay before the slicer samples, against the slicer's
-    threshold referred there. Noise is the input noise (one-sided density in A/rtHz, a function of frequency)
-    through the chain to the LA's input, and the slicer's own divided by the LA's gain; jitter (rms) is averaged
+    threshold referred there. Noise is the whole chain's measured noise at the LA's input, or with noise_density
+    that input noise through the chain, and the slicer's own divided by the LA's gain; jitter (rms) is averaged
     over a Gaussian of the sampling instant. With best, the phase and threshold are the best ones instead."""
     time, pulse, baseline = la_input_pulse(parameters, codes, swing_uapp, mean_ua, cursors)
-    gain = la_gain(parameters)
-    sigma = math.hypot(chain_noise(parameters, codes["ctle"], noise_density, at_la_input=True),
-                       parameters.slicer_noise / gain)
+    sigma = la_input_sigma(parameters, codes["ctle"], noise_density)
     level = float(baseline[-1])
     spacing = sigma / 100 if spacing is None else spacing
     rise, _ = clock_phases(parameters, codes.get("delay", 0))
@@ -252,3 +279,121 @@ def ber_estimate(parameters, codes, swing_uapp, noise_density, jitter=1e-12, mea
         threshold = parameters.slicer_offset - codes.get("trim_even", 0) * parameters.trim_lsb
         value = with_jitter(phase, la_input_threshold(parameters, threshold))
     return value / np.log(10)
+
+
+def sensitivity_uapp(parameters, codes, rate=1e-12, jitter=1e-12, mean_ua=150.0, low=1.0, steps=24):
+    """The swing (uApp) at which the estimated BER at the codes reaches rate, by bisection on the swing, with the
+    whole chain's noise; inf if the largest swing that the mean allows does not reach it."""
+    target = math.log10(rate)
+    high = 2 * mean_ua
+    if ber_estimate(parameters, codes, high, jitter=jitter, mean_ua=mean_ua) > target:
+        return math.inf
+    if ber_estimate(parameters, codes, low, jitter=jitter, mean_ua=mean_ua) <= target:
+        raise EyeError(f"the BER estimate reaches {rate:g} at {low:g} uApp already")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if ber_estimate(parameters, codes, middle, jitter=jitter, mean_ua=mean_ua) > target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# Statistical eye's opening at a rate
+
+def gaussian_kernel(sigma, spacing, reach=9.0):
+    """Probability of a Gaussian of sigma in each cell of a grid, within reach sigma each side."""
+    half = int(np.ceil(reach * sigma / spacing))
+    edges = spacing * (np.arange(-half, half + 2) - 0.5)
+    return np.diff(ndtr(edges / sigma))
+
+
+def tail_level(values, masses, sigma, rate, spacing, lower):
+    """The level that samples fall below (lower) or rise above with chance rate, for discrete values with their
+    masses plus Gaussian noise of sigma."""
+    values = np.asarray(values, dtype=float)
+    masses = np.asarray(masses, dtype=float)
+    kernel = gaussian_kernel(sigma, spacing)
+    half = (len(kernel) - 1) // 2
+    # deposit each value on the grid, split between its two nearest cells
+    start = values.min()
+    position = (values - start) / spacing
+    whole = np.floor(position).astype(int)
+    fraction = position - whole
+    grid = np.zeros(whole.max() + 2)
+    np.add.at(grid, whole, (1 - fraction) * masses)
+    np.add.at(grid, whole + 1, fraction * masses)
+    noisy = np.convolve(grid, kernel)
+    # each cell's tail runs to its far edge: the upper edge for the lower tail, the lower edge for the upper one
+    levels = start + spacing * (np.arange(len(noisy)) - half + (0.5 if lower else -0.5))
+    tail = np.cumsum(noisy) if lower else np.cumsum(noisy[::-1])[::-1]
+    reached = tail >= rate
+    if reached.all() or not reached.any():
+        raise EyeError(f"the distribution does not reach a tail of {rate:g} inside its grid")
+    if lower:
+        second = int(np.argmax(reached))
+        first = second - 1
+    else:
+        first = len(reached) - 1 - int(np.argmax(reached[::-1]))
+        second = first + 1
+    # interpolate the log of the tail between the cells on either side of the rate
+    logs = np.log(tail[[first, second]])
+    share = (np.log(rate) - logs[0]) / (logs[1] - logs[0])
+    return float(levels[first] + share * (levels[second] - levels[first]))
+
+
+def jitter_nodes(jitter):
+    """Gauss-Hermite nodes (in units of the rms) and weights for averaging over a Gaussian jitter."""
+    if jitter <= 0:
+        return np.zeros(1), np.ones(1)
+    nodes, weights = np.polynomial.hermite_e.hermegauss(9)
+    return nodes, weights / np.sum(weights)
+
+
+def statistical_opening(time, pulse, level, sigma, jitter, rate, phases, cursors=256):
+    """Vertical opening at a rate at each sampling phase, and the largest: the level that the ones fall below with
+    chance rate less the level that the zeros rise above with chance rate, with the ISI of random bits, Gaussian
+    noise of sigma and Gaussian jitter (rms) of the instant. Negative for a closed eye."""
+    spacing = sigma / 16
+    nodes, weights = jitter_nodes(jitter)
+    openings = []
+    for phase in phases:
+        ones, zeros, masses = [], [], []
+        for node, weight in zip(nodes, weights):
+            samples = np.interp(phase + jitter * node + UI * np.arange(-8, cursors), time, pulse, left=0.0)
+            grid, probability = isi_distribution(np.delete(samples, 8), spacing)
+            keep = probability > 0
+            ones.append(level + samples[8] + grid[keep])
+            zeros.append(level + grid[keep])
+            masses.append(weight * probability[keep])
+        masses = np.concatenate(masses)
+        openings.append(tail_level(np.concatenate(ones), masses, sigma, rate, spacing, lower=True)
+                        - tail_level(np.concatenate(zeros), masses, sigma, rate, spacing, lower=False))
+    return float(max(openings)), np.array(openings)
+
+
+def best_opening(time, pulse, level, sigma, jitter, rate, cursors=256):
+    """Largest opening at a rate over the phases of one UI about the pulse's peak. The phase is found without jitter
+    on steps of UI/16, then the opening with jitter is taken there and a step either side, as 1 ps of jitter
+    moves the best phase far less than a step."""
+    peak = float(time[np.argmax(pulse)])
+    phases = peak + np.linspace(-UI / 2, UI / 2, 17)
+    _, coarse = statistical_opening(time, pulse, level, sigma, 0.0, rate, phases, cursors)
+    best = phases[int(np.argmax(coarse))]
+    if jitter <= 0:
+        return float(coarse.max())
+    opening, _ = statistical_opening(time, pulse, level, sigma, jitter, rate, best + UI / 32 * np.arange(-1, 2),
+                                     cursors)
+    return opening
+
+
+def code_openings(parameters, codes, swing_uapp=200.0, rate=1e-12, jitter=1e-12, mean_ua=150.0, cursors=256):
+    """Vertical opening (mV) of the statistical eye at the LA's input at a rate, at each of the 16 CTLE codes, each
+    at its own best phase, the other codes kept, with the whole chain's noise and the jitter (rms)."""
+    openings = []
+    for code in range(len(parameters.ctle)):
+        at_code = {**codes, "ctle": code}
+        time, pulse, baseline = la_input_pulse(parameters, at_code, swing_uapp, mean_ua, cursors)
+        sigma = la_input_sigma(parameters, code)
+        openings.append(1e3 * best_opening(time, pulse, float(baseline[-1]), sigma, jitter, rate, cursors))
+    return np.array(openings)

@@ -230,7 +230,10 @@ def fit_parameters(measurements, calibrate=True):
     parameters = Parameters(
         vdd=measurements.vdd, detector=detector, tia=tia, tia_mean=np.array(measurements.tia_mean),
         tia_noise_frequency=measurements.tia_noise_frequency, tia_noise_density=measurements.tia_noise_density,
-        tia_noise_rms=float(measurements.tia_noise_rms), ctle=ctle, la_first=la_first, la_second=la_second,
+        tia_noise_rms=float(measurements.tia_noise_rms), ctle=ctle,
+        noise_code=np.array(measurements.chain_noise_code), noise_frequency=measurements.chain_noise_frequency,
+        noise_stages=[str(stage) for stage in measurements.chain_noise_stages],
+        noise_stage_density=np.array(measurements.chain_noise_stage_density), la_first=la_first, la_second=la_second,
         la_second_limiting=la_second_limiting, la_first_curve=first_curve, la_second_curve=second_curve,
         meandac_current=np.array(measurements.meandac_current), meandac_lsb=meandac_lsb, meandac_zero=meandac_zero,
         offset_code=np.array(measurements.offset_code), offset_voltage=np.array(measurements.offset_voltage),

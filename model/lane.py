@@ -5,6 +5,7 @@ import numpy as np
 from numba import njit
 from scipy import signal
 
+from model.noise import chain_noise_rms, filtered_input_gain
 from model.rational import Rational
 from model.stimulus import DATA_START, EDGE, UI, pattern_period
 
@@ -229,11 +230,12 @@ class LaneModel:
         self.codes = {"meandac": 0, "offset": 0, "autozero": 0, "trim_even": 0, "trim_odd": 0, "ctle": 0,
                       "delay": 0}
         self.input = {"mean_ua": 150.0, "swing_uapp": 200.0, "light": True, "pattern": "prbs7",
-                      "inverted": False, "data_phase_ui": 0.0}
+                      "inverted": False, "data_phase_ui": 0.0, "before_data": "zero"}
         self.offsets = {"tia_ua": 0.0, "ctle1_mv": 0.0, "la_input_mv": 0.0, "slicer_even_mv": 0.0,
                         "slicer_odd_mv": 0.0}
-        self.noise = {"input_ua": parameters.tia_noise_rms * 1e6, "jitter_ps": 1.0,
-                      "slicer_mv": parameters.slicer_noise * 1e3}
+        # input noise None follows the whole chain's noise at the code set
+        self.noise = {"input_ua": None, "jitter_ps": 1.0, "slicer_mv": parameters.slicer_noise * 1e3}
+        self.chain_inputs = {}
         self.period = pattern_period("prbs7")
         self.pattern_offset = 0
         self.levels = np.zeros(0)
@@ -253,10 +255,16 @@ class LaneModel:
             self.codes[name] = check_code(name, int(value))
         self.derived = None
 
-    def set_input(self, mean_ua=None, swing_uapp=None, light=None, pattern=None, inverted=None, data_phase_ui=None):
-        """Set the photocurrent; data_phase_ui = 0 is the transistor lane's timing, positive delays the data."""
+    def set_input(self, mean_ua=None, swing_uapp=None, light=None, pattern=None, inverted=None, data_phase_ui=None,
+                  before_data=None):
+        """Set the photocurrent; data_phase_ui = 0 is the transistor lane's timing, positive delays the data.
+
+        before_data is the level held before the first bit: "zero", as the block benches' data path transient
+        holds it, or "mean", as the transistor lane does."""
         updates = {"mean_ua": mean_ua, "swing_uapp": swing_uapp, "light": light, "pattern": pattern,
-                   "inverted": inverted, "data_phase_ui": data_phase_ui}
+                   "inverted": inverted, "data_phase_ui": data_phase_ui, "before_data": before_data}
+        if before_data is not None and before_data not in ("mean", "zero"):
+            raise ModelError(f"the level before the data is mean or zero, not {before_data}")
         for name, value in updates.items():
             if value is not None:
                 self.input[name] = value
@@ -277,7 +285,8 @@ class LaneModel:
         self.derived = None
 
     def set_noise(self, input_ua=None, jitter_ps=None, slicer_mv=None):
-        """Set the input noise (rms, white to 12 GHz), the clock jitter (rms) and the slicer noise (rms)."""
+        """Set the input noise (rms, white to 12 GHz) in place of the whole chain's, the clock jitter (rms) and the
+        slicer noise (rms)."""
         for name, value in (("input_ua", input_ua), ("jitter_ps", jitter_ps), ("slicer_mv", slicer_mv)):
             if value is not None:
                 if value < 0:
@@ -289,6 +298,22 @@ class LaneModel:
         self.pattern_offset += int(bits)
 
     # Chain
+
+    def input_noise_ua(self):
+        """rms of the white input current that the chain draws: the one set, or the one that gives the whole chain's
+        measured noise at the LA's input at the present CTLE code and mean.
+
+        The chain's noise enters as one white current at the pad through the Butterworth, scaled so that its rms at
+        the LA's input equals the chain's. A decision sees only the sample's variance, so the spectrum's shape
+        matters little. With the autozero switch on, the model scales this noise by the switch's leak, whereas the
+        noise of CTLE2, CTLE3 and the offset DAC would stay."""
+        if self.noise["input_ua"] is not None:
+            return self.noise["input_ua"]
+        key = (self.codes["ctle"], self.mean_weight())
+        if key not in self.chain_inputs:
+            gain = filtered_input_gain(self.parameters, key[0], key[1], 6, NOISE_BANDWIDTH)
+            self.chain_inputs[key] = chain_noise_rms(self.parameters, key[0]) / gain * 1e6
+        return self.chain_inputs[key]
 
     def mean_weight(self):
         low, high = self.parameters.tia_mean
@@ -333,8 +358,11 @@ class LaneModel:
         return np.where(bits ^ bool(self.input["inverted"]), mean + half, mean - half)
 
     def idle_level(self):
+        """Photocurrent before the first bit."""
         if not self.input["light"]:
             return 0.0
+        if self.input["before_data"] == "mean":
+            return self.input["mean_ua"] * 1e-6
         return (self.input["mean_ua"] - self.input["swing_uapp"] / 2) * 1e-6
 
     def ensure_levels(self, first_bit, last_bit):
@@ -401,8 +429,9 @@ class LaneModel:
         last_bit = math.floor(((last_sample + 1) * step - data_start) / UI) + 1
         first_bit = math.floor((self.sample * step - data_start) / UI)
         self.ensure_levels(max(first_bit, 0), max(last_bit, 0))
-        if noisy and self.noise["input_ua"] > 0:
-            noise = self.random.standard_normal(count) * (self.noise["input_ua"] * 1e-6 / self.noise_gain)
+        input_ua = self.input_noise_ua() if noisy else 0.0
+        if input_ua > 0:
+            noise = self.random.standard_normal(count) * (input_ua * 1e-6 / self.noise_gain)
         else:
             noise = np.zeros(count)
         weight = settings["weight"]

@@ -18,6 +18,26 @@ DETECTOR = "benches/detector.sp"
 CLOCK_PERIOD = 2 * UI
 AC_SWEEP = "dec 10 1e4 1e11"
 NOISE_SWEEP = "dec 20 1e6 12e9"
+CHAIN_NOISE_SWEEP = "dec 20 1e6 60e9"
+CHAIN_NOISE_CODES = [0, 5, 10, 15]
+# Noise of the chain at the LA's input, grouped by stage: the instance paths in the front end that each stage holds
+NOISE_STAGES = {
+    "tia_a": ("xtiaa",),
+    "tia_b": ("xtiab",),
+    "meandac": ("xmeandac",),
+    "bias": ("xbias",),
+    "ctle1": ("xctle.xstage1",),
+    "ctle2": ("xctle.xstage2",),
+    "ctle3": ("xctle.xstage3",),
+    "autozero": ("xctle.xautozero",),
+    "offset_dac": ("xla.xoffset",),
+    "la": ("xla.xstage1", "xla.xstage2"),
+    "slicers": ("xslicere", "xslicero"),
+}
+# The detector models are the channel, not the receiver, so their resistors' noise is left out of the chain's
+CHANNEL_INSTANCES = ("xdetector", "xshort")
+# The chain's transimpedance at the top of the noise sweep must lie this far below its peak
+NOISE_TOP_LEAST_LOSS = 30.0
 CTLE_CODES = list(range(16))
 LA_CODE = 8
 DELAY_CODES = [0, 32, 63]
@@ -103,6 +123,11 @@ class Measurements:
     datapath_input: np.ndarray
     datapath_middle: np.ndarray
     autozero_leak: float
+    chain_noise_code: np.ndarray
+    chain_noise_frequency: np.ndarray
+    chain_noise_stages: np.ndarray
+    chain_noise_stage_density: np.ndarray
+    chain_noise_transimpedance: np.ndarray
     offset_code: np.ndarray = field(default_factory=lambda: np.zeros(0))
     offset_voltage: np.ndarray = field(default_factory=lambda: np.zeros(0))
     cpu_seconds: dict = field(default_factory=dict)
@@ -112,6 +137,10 @@ class Measurements:
         for item in fields(self):
             value = getattr(self, item.name)
             if item.name in ("offset_code", "offset_voltage", "cpu_seconds"):
+                continue
+            if item.name == "chain_noise_stages":
+                if np.asarray(value).ndim != 1 or len(value) == 0:
+                    raise MeasurementError("measurement chain_noise_stages needs one name a stage")
                 continue
             if value is None:
                 raise MeasurementError(f"measurement {item.name} is missing")
@@ -137,6 +166,11 @@ class Measurements:
             raise MeasurementError("the clock path's codes and edges differ in length")
         if not len(self.slicer_trim_code) == len(self.slicer_trim_threshold) == len(self.slicer_hysteresis):
             raise MeasurementError("the slicer's trim codes, thresholds and hysteresis differ in length")
+        shape = (len(self.chain_noise_code), len(self.chain_noise_stages), len(self.chain_noise_frequency))
+        if np.shape(self.chain_noise_stage_density) != shape:
+            raise MeasurementError("measurement chain_noise_stage_density needs one density a code and a stage")
+        if np.shape(self.chain_noise_transimpedance) != (shape[0], shape[2]):
+            raise MeasurementError("measurement chain_noise_transimpedance needs one response a code")
         if len(self.offset_code) != len(self.offset_voltage):
             raise MeasurementError("the offset DAC's codes and voltages differ in length")
         for name in ("datapath_output", "datapath_input", "datapath_middle"):
@@ -574,6 +608,150 @@ def tia_noise_deck(header, netlist, dac):
         ".end",
     ]) + "\n"
     return text
+
+
+# Noise of the whole chain
+
+def chain_noise_deck(header, netlist, dac):
+    """Noise at the LA's input (CTLE3's output) from the test current at the pad, at each measured CTLE code, with
+    every generator's own spectrum written to a binary raw file a code."""
+    control = [*probe_lines(), "* balance at the first mean", *balance_lines(), "let supply = v(vdd)",
+               'set supply = "$&supply"',
+               # KLU has no noise analysis, and the noise's own operating point fails its first Newton try as the
+               # TIA noise deck's does, so it starts from gmin stepping
+               "option sparse", "option noopiter", "set filetype=binary"]
+    for code in CHAIN_NOISE_CODES:
+        control += [f"* noise at CTLE code {code}", *ctle_code_lines(code), "setplot const",
+                    f"noise v(ctlep, ctlen) itest {CHAIN_NOISE_SWEEP} 1", "setplot previous",
+                    f"write chainnoise_code{code}.raw all"]
+    text = preamble("Kauri chain noise", header, netlist)
+    text += f".param code={CHAIN_NOISE_CODES[0]} iphoto=150u dac={dac}\n"
+    text += front_end_circuit(netlist)
+    text += ".control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n"
+    return text
+
+
+def read_raw(path):
+    """Names and values (one row a point) of a real ngspice raw file, binary or ASCII."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing raw file {path}")
+    with open(path, "rb") as handle:
+        content = handle.read()
+    for marker, binary in ((b"Binary:\n", True), (b"Values:\n", False)):
+        head, found, body = content.partition(marker)
+        if found:
+            break
+    else:
+        raise MeasurementError(f"the raw file {path} holds no data section")
+    text = head.decode("ascii", errors="replace")
+    variables = re.search(r"^No\. Variables:\s*(\d+)\s*$", text, re.MULTILINE)
+    points = re.search(r"^No\. Points:\s*(\d+)\s*$", text, re.MULTILINE)
+    flags = re.search(r"^Flags:\s*(\S+)", text, re.MULTILINE)
+    if not variables or not points or not flags or flags.group(1) != "real":
+        raise MeasurementError(f"the raw file {path} lacks its counts or is not real")
+    count, rows = int(variables.group(1)), int(points.group(1))
+    table = re.split(r"^Variables:\s*$", text, maxsplit=1, flags=re.MULTILINE)
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", table[-1], re.MULTILINE) if len(table) == 2 else []
+    if len(names) != count or rows < 2:
+        raise MeasurementError(f"the raw file {path} names {len(names)} of {count} variables over {rows} points")
+    if binary:
+        if len(body) < 8 * count * rows:
+            raise MeasurementError(f"the raw file {path} stops early")
+        values = np.frombuffer(body, dtype="<f8", count=count * rows).reshape(rows, count)
+    else:
+        words = body.split()
+        if len(words) != (count + 1) * rows:
+            raise MeasurementError(f"the raw file {path} holds {len(words)} words, not {(count + 1) * rows}")
+        try:
+            table = np.array(words, dtype=float).reshape(rows, count + 1)
+        except ValueError as error:
+            raise MeasurementError(f"garbled raw file {path}: {error}") from error
+        if np.any(table[:, 0] != np.arange(rows)):
+            raise MeasurementError(f"the raw file {path} numbers its points out of order")
+        values = table[:, 1:]
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"the raw file {path} holds non-finite values")
+    return names, np.array(values)
+
+
+def noise_instance(name):
+    """The instance path of a device from its noise vector's name, without the device-type prefix."""
+    path = name[len("onoise_"):]
+    return path.split(".", 1)[1] if "." in path else path
+
+
+def stage_of(path):
+    """The stage that holds a device path, "channel" for the detector models, or "other"."""
+    if any(path.startswith(instance + ".") for instance in CHANNEL_INSTANCES):
+        return "channel"
+    for stage, instances in NOISE_STAGES.items():
+        if any(path.startswith(instance + ".") for instance in instances):
+            return stage
+    return "other"
+
+
+def group_noise(names, values, source):
+    """Frequency, power density (V^2/Hz) of each stage and of the channel, and the transimpedance (ohm), from a
+    noise spectrum plot written with one summary a point.
+
+    Each device gives its own total (onoise_DEVICE) ahead of its generators (onoise_DEVICE_GENERATOR), in V/rtHz.
+    The devices' powers must add up to the plot's onoise_spectrum."""
+    if names[:2] != ["frequency", "inoise_spectrum"] or "onoise_spectrum" not in names:
+        raise MeasurementError(f"{source} is not a noise spectrum plot")
+    frequency = values[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"the frequencies of {source} do not rise")
+    devices = []
+    for index, name in enumerate(names):
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        if devices and name.startswith(devices[-1][0] + "_"):
+            continue
+        devices.append((name, index))
+    if not devices:
+        raise MeasurementError(f"{source} gives no generator of its own; write it with one summary a point")
+    power = {stage: np.zeros(len(frequency)) for stage in [*NOISE_STAGES, "channel", "other"]}
+    for name, index in devices:
+        power[stage_of(noise_instance(name))] += values[:, index] ** 2
+    total = values[:, names.index("onoise_spectrum")] ** 2
+    added = sum(power.values())
+    if np.any(np.abs(added - total) > 1e-3 * total):
+        raise MeasurementError(f"the devices of {source} add up to {np.max(added / total):.4g} times its total")
+    empty = [stage for stage in NOISE_STAGES if not np.any(power[stage] > 0)]
+    if empty:
+        raise MeasurementError(f"{source} holds no noise from {', '.join(empty)}")
+    channel = power.pop("channel")
+    transimpedance = np.sqrt(total) / values[:, 1]
+    return frequency, power, channel, transimpedance
+
+
+def measure_chain_noise(folder, header, netlist, dac, cpu):
+    """Each stage's noise density at the LA's input at the measured CTLE codes."""
+    run_deck(folder, "chainnoise", chain_noise_deck(header, netlist, dac), cpu)
+    densities, responses = [], []
+    reference = None
+    for code in CHAIN_NOISE_CODES:
+        path = os.path.join(folder, f"chainnoise_code{code}.raw")
+        frequency, power, _, transimpedance = group_noise(*read_raw(path), path)
+        if reference is None:
+            reference = frequency
+        elif len(frequency) != len(reference) or np.any(frequency != reference):
+            raise MeasurementError(f"the noise run at code {code} has other frequencies")
+        if transimpedance[-1] > transimpedance.max() / NOISE_TOP_LEAST_LOSS:
+            raise MeasurementError(f"at code {code} the chain's transimpedance at {reference[-1] / 1e9:.3g} GHz is "
+                                   f"{transimpedance[-1]:.3g} ohm against {transimpedance.max():.3g} ohm at its peak, "
+                                   "so the noise band stops too early")
+        densities.append(np.sqrt(np.array(list(power.values()))))
+        responses.append(transimpedance)
+        # each raw file holds every generator's spectrum, about 4 MB, and the grouped densities are kept instead
+        os.remove(path)
+    stages = list(power)
+    print("measure: chain noise at the LA's input, code " + ", ".join(
+        f"{code} {1e3 * np.sqrt(np.trapezoid(np.sum(density ** 2, axis=0), reference)):.2f} mV"
+        for code, density in zip(CHAIN_NOISE_CODES, densities)), file=sys.stderr)
+    return {"chain_noise_code": np.array(CHAIN_NOISE_CODES), "chain_noise_frequency": reference,
+            "chain_noise_stages": np.array(stages), "chain_noise_stage_density": np.array(densities),
+            "chain_noise_transimpedance": np.array(responses)}
 
 
 def meandac_deck(header, netlist):
@@ -1096,6 +1274,7 @@ def measure_blocks(folder, header, netlist, vdd, wireload=1.0):
     data.update(clock)
     data.update(measure_slicer(folder, header, netlist, vdd, data["la_output_common"], waveform, cpu))
     dac_code = int(np.argmin(np.abs(data["meandac_current"] - 150e-6)))
+    data.update(measure_chain_noise(folder, header, netlist, dac_code, cpu))
     data.update(measure_datapath(folder, header, netlist, dac_code, cpu))
     measurements = Measurements(cpu_seconds=cpu, **data)
     measurements.check()

@@ -33,6 +33,10 @@ class Parameters:
     tia_noise_density: np.ndarray
     tia_noise_rms: float
     ctle: list
+    noise_code: np.ndarray
+    noise_frequency: np.ndarray
+    noise_stages: list
+    noise_stage_density: np.ndarray
     la_first: Rational
     la_second: Rational
     la_second_limiting: Rational

@@ -8,7 +8,8 @@ import sys
 
 import numpy as np
 
-from model.eye import PAYLOAD_BITS, PREAMBLE_BITS, ber_estimate, eye_figures, flatness, lane_eye
+from model.eye import (PAYLOAD_BITS, PREAMBLE_BITS, ber_estimate, chain_noise_rms, code_openings, eye_figures,
+                       flatness, flatness_pp, lane_eye, noise_shares, sensitivity_uapp)
 from model.fit import fit_parameters
 from model.measure import MeasurementError, Measurements, measure_blocks
 from model.rational import FitError
@@ -16,6 +17,8 @@ from model.rational import FitError
 SPEC_NOISE = 1.5e-6
 NOISE_BANDWIDTH = 12e9
 BER_SWING_UAPP = 100.0
+ROW_SWING_UAPP = 200.0
+TARGET_RATE = 1e-12
 JITTER = 1e-12
 CODE_NAMES = ["ctle", "meandac", "offset", "autozero", "trim_even", "trim_odd", "delay"]
 
@@ -60,6 +63,27 @@ def measured_density(parameters):
 
 def print_figure(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def chain_figures(parameters, codes):
+    """Figures of the whole chain's measured noise at the codes: BER estimates (-log10) at 200 and 100 uApp with
+    1 ps rms jitter, the swing that reaches 1e-12, the flatness, the noise at the LA's input and each stage's share,
+    and how far the CTLE code lies from the one whose statistical eye at 1e-12 opens most."""
+    code = codes["ctle"]
+    figures = {
+        "ber_at_200uapp": -ber_estimate(parameters, codes, ROW_SWING_UAPP, jitter=JITTER),
+        "ber_at_100uapp_chain": -ber_estimate(parameters, codes, BER_SWING_UAPP, jitter=JITTER),
+        "sensitivity_uapp": sensitivity_uapp(parameters, codes, TARGET_RATE, JITTER),
+        "flatness_pp_db": flatness_pp(parameters, code),
+        "chain_noise_mv": chain_noise_rms(parameters, code) * 1e3,
+    }
+    for stage, value in noise_shares(parameters, code).items():
+        figures[f"noise_share_{stage}_mv"] = value * 1e3
+    openings = code_openings(parameters, codes, ROW_SWING_UAPP, TARGET_RATE, JITTER)
+    best = int(np.argmax(openings))
+    figures.update({"ctle_best_code": best, "ctle_opening_kept_mv": openings[code],
+                    "ctle_opening_best_mv": openings[best], "ctle_code_distance": abs(code - best)})
+    return figures, openings
 
 
 def main():
@@ -130,6 +154,12 @@ def main():
                                                            flat_density(SPEC_NOISE), JITTER))
     print_figure("model_ber_exponent_100ua_measured_noise",
                  -ber_estimate(parameters, codes, BER_SWING_UAPP, measured_density(parameters), JITTER))
+    print("run: the whole chain's noise", file=sys.stderr)
+    figures, openings = chain_figures(parameters, codes)
+    for name, value in figures.items():
+        print_figure(name, value)
+    print("run: openings at 1e-12 by CTLE code, mV: " + ", ".join(f"{value:.1f}" for value in openings),
+          file=sys.stderr)
 
     # the transistor lane, where the folder holds one
     lane = lane_figures(folder)

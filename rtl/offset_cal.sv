@@ -76,11 +76,19 @@ module offset_cal (
   logic [1:0]  passed;
   logic [12:0] ones_both;
   logic [11:0] errors_worst;
+  logic        edge_rail;
 
   assign edge_op = (op_q == OpFineMean) || (op_q == OpTrim);
   assign resolution = edge_op ? 11'sd2 : 11'sd1;
   assign ones_both = {1'b0, win_ones_even_i} + {1'b0, win_ones_odd_i};
   assign errors_worst = (win_error_even_i > win_error_odd_i) ? win_error_even_i : win_error_odd_i;
+
+  // An edge search that found no edge ends on a rail. The mean DAC's eye may be wider than the reach, so its
+  // search is a rail only where it ran to the DAC's own end; short of that the eye is wide, and its centre lies
+  // between the found edge and the last error-free code of the reach.
+  assign edge_rail = (op_q == OpFineMean) ?
+                     (!fail_moved_q[0] && ((fail_q[0] == 11'sd512) || (fail_q[0] == -11'sd1))) :
+                     ((fail_moved_q & lanes_q) != lanes_q);
 
   for (genvar s = 0; s < 2; s++) begin : gen_lane
     assign probe[s] = midpoint(pass_q[s], fail_q[s]);
@@ -258,7 +266,7 @@ module offset_cal (
             // Search the lower edges from the same centres
             lower_d = 1'b1;
             fail_moved_d = '0;
-            rail_d = rail_q || ((fail_moved_q & lanes_q) != lanes_q);
+            rail_d = rail_q || edge_rail;
             for (int s = 0; s < 2; s++) begin
               upper_d[s] = pass_q[s];
               pass_d[s] = centre_q[s];
@@ -268,7 +276,7 @@ module offset_cal (
           end else begin
             // Set each code to the midpoint of its edges
             if (edge_op) begin
-              rail_d = rail_q || ((fail_moved_q & lanes_q) != lanes_q);
+              rail_d = rail_q || edge_rail;
               if (op_q == OpFineMean) begin
                 meandac_d = to_unsigned(midpoint(upper_q[0], pass_q[0]));
               end else begin

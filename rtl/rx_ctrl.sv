@@ -140,7 +140,7 @@ module rx_ctrl (
   localparam int unsigned WorstLock = WorstAttempts + 26 * ShortWindow + 2 * Window + RuleWalks + 14;
   localparam int unsigned WorstFineMean = 14 * Window + 6;
   localparam int unsigned WorstTrim = 14 * Window + 6;
-  localparam int unsigned WorstCtle = 178 * Window + 85;
+  localparam int unsigned WorstCtle = 186 * Window + 97;
   localparam int unsigned WorstKeep = 14 * Window + 6;
   localparam int unsigned WorstPhase = 26 * ShortWindow + 2 * Window + RuleWalks + 16;
   localparam int unsigned TrainLimit = 50000;

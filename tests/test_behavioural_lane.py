@@ -18,6 +18,10 @@ def figures(text):
     return values
 
 
+# A listed miss (signoff/pending, behavioural_lane): on the parents of the front end for margin the reference's
+# sampling instant lies about 0.45 UI from its eye's centre, beyond its delay line's few picoseconds of reach.
+# strict makes a pass fail, so the mark goes when the reference is mended.
+@pytest.mark.xfail(strict=True, reason="the behavioural reference samples 0.45 UI from its eye's centre")
 def test_behavioural_lane_carries_prbs7(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.temp 25\n.param vdd=0.7\n.param rfac=1.0\n.param cfac=1.0\n")

@@ -281,3 +281,77 @@ def test_a_garbled_wire_load_factor_fails(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_WIRELOAD", text)
     with pytest.raises(demux.DemuxError):
         demux.wire_load()
+
+
+# Start of the bench slicers
+
+def trim_start_case(scale=1.0):
+    """Trim node voltages with a distinct value at each node."""
+    return {node: round(0.01 * (index + 1) * scale, 4) for index, node in enumerate(demux.TRIM_NODES)}
+
+
+def test_deck_starts_both_bench_slicers_at_the_given_voltages():
+    start = trim_start_case()
+    text = demux.deck_text("h", "n", {"sweep": 0}, start)
+    lines = [line for line in text.splitlines() if line.startswith(".ic ")]
+    assert len(lines) == 2
+    for slicer, line in zip(demux.BENCH_SLICERS, lines):
+        for node, value in start.items():
+            assert f"v({slicer}.{node})={value:.6g}" in line.split()
+    # the deck's own values from tt are gone, continuation lines too
+    assert "0.450045" not in text and not re.search(r"^\+ v\(xslow\.", text, re.MULTILINE)
+
+
+def test_deck_keeps_its_own_start_without_one():
+    text = demux.deck_text("h", "n", {"sweep": 0})
+    assert re.search(r"^\.ic v\(xslow\.dacp\)=0\.450045 ", text, re.MULTILINE)
+    assert re.search(r"^\+ v\(xfast\.dacp\)=0\.450045 ", text, re.MULTILINE)
+
+
+def test_a_start_without_every_trim_node_fails():
+    start = trim_start_case()
+    del start["laddern6"]
+    with pytest.raises(demux.DemuxError):
+        demux.deck_text("h", "n", {"sweep": 0}, start)
+
+
+def operating_point_text(values):
+    return "\n".join(f"v(xslicer.{node}) = {value:.10e}" for node, value in values.items()) + "\n"
+
+
+def test_trim_start_values_read_every_node():
+    values = trim_start_case(scale=2.0)
+    assert demux.trim_start_values(operating_point_text(values), 0.7) == pytest.approx(values)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "above", "below"])
+def test_trim_start_values_fail_on_a_missing_garbled_or_impossible_voltage(fault):
+    values = trim_start_case()
+    text = operating_point_text(values)
+    if fault == "missing":
+        text = text.replace("v(xslicer.dacn)", "v(xslicer.other)")
+    elif fault == "garbled":
+        text = text.replace(f"v(xslicer.dacp) = {values['dacp']:.10e}", "v(xslicer.dacp) = 0.4x5")
+    else:
+        text += f"v(xslicer.ladderp3) = {0.9 if fault == 'above' else -0.2}\n"
+        text = text.replace(f"v(xslicer.ladderp3) = {values['ladderp3']:.10e}\n", "")
+    with pytest.raises(demux.DemuxError):
+        demux.trim_start_values(text, 0.7)
+
+
+def test_trim_start_deck_holds_one_slicer_with_the_clock_low(tmp_path):
+    text = demux.trim_start_deck("/corner/header.spice", "/corner/cells.spice", 2)
+    assert ".include /corner/header.spice\n.include /corner/cells.spice\n" in text
+    assert re.search(r"^\.param wireload=2$", text, re.MULTILINE)
+    assert re.search(r"^Xslicer inp inn 0 q qb( 0){8} supply 0 slicer$", text, re.MULTILINE)
+    for node in demux.TRIM_NODES:
+        assert f"v(xslicer.{node})" in text
+
+
+def test_corner_supply_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff_hot\n.param vdd=0.735\n.param rfac=0.8\n")
+    assert demux.corner_supply(str(header)) == 0.735
+    header.write_text("* no supply\n.param rfac=0.8\n")
+    with pytest.raises(demux.DemuxError):
+        demux.corner_supply(str(header))

@@ -375,6 +375,17 @@ def test_check_log_fails_on_a_singular_matrix_only_without_an_operating_point():
         lane.check_log(text, 0)
 
 
+def test_a_lost_operating_point_is_the_one_failure_that_the_lane_starts_again():
+    with open(os.path.join(CASES, "singular_unrecovered.log")) as handle:
+        with pytest.raises(lane.OperatingPointError):
+            lane.check_log(handle.read(), 0)
+    with open(os.path.join(CASES, "aborted.log")) as handle:
+        text = handle.read()
+    with pytest.raises(lane.LaneError) as caught:
+        lane.check_log(text, 0)
+    assert not isinstance(caught.value, lane.OperatingPointError)
+
+
 def test_check_log_accepts_the_stop_on_the_last_word_only():
     with open(os.path.join(CASES, "flag_stop.log")) as handle:
         lane.check_log(handle.read(), 0)

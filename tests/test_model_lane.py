@@ -24,16 +24,31 @@ def pole(frequency, gain=1.0, name=""):
     return Rational(np.array([complex(-omega, 0)]), np.array([complex(gain * omega, 0)]), 0.0, 0.0, name)
 
 
+def chain_noise_fields(tia, ctle, input_rms=1.5e-6, codes=(0, 15)):
+    """Chain noise as a TIA half's white input noise of input_rms to 12 GHz (a 6th-order Butterworth) through the TIA
+    and the CTLE would give at the LA's input, all of it in stage tia_a."""
+    from model.noise import butterworth_power
+    frequency = np.logspace(6, np.log10(60e9), 120)
+    shape = butterworth_power(6, 12e9, frequency)
+    density = [input_rms * np.sqrt(shape / 12e9) * np.abs(tia.response(frequency) * ctle[code].response(frequency))
+               for code in codes]
+    stages = ["tia_a", "ctle1"]
+    return {"noise_code": np.array(codes), "noise_frequency": frequency, "noise_stages": stages,
+            "noise_stage_density": np.array([[row, np.zeros(len(frequency))] for row in density])}
+
+
 def simple_parameters():
     """A lane of single-pole blocks: 300 ohm TIA, flat CTLE, tanh LA stages, 1 uA mean DAC, 2 mV trim."""
     noise_frequency = np.logspace(6, np.log10(12e9), 50)
     first_x = np.linspace(-0.2, 0.2, 401)
     second_x = np.linspace(-0.1, 0.1, 401)
+    tia = [pole(20e9, 300.0), pole(20e9, 300.0)]
+    ctle = [pole(30e9) for _ in range(16)]
     return Parameters(
-        vdd=0.7, detector=pole(200e9), tia=[pole(20e9, 300.0), pole(20e9, 300.0)],
+        vdd=0.7, detector=pole(200e9), tia=tia,
         tia_mean=np.array([150e-6, 300e-6]), tia_noise_frequency=noise_frequency,
         tia_noise_density=np.full(50, 1.5e-6 / np.sqrt(12e9)), tia_noise_rms=1.5e-6,
-        ctle=[pole(30e9) for _ in range(16)], la_first=pole(40e9), la_second=pole(40e9),
+        ctle=ctle, **chain_noise_fields(tia[0], ctle), la_first=pole(40e9), la_second=pole(40e9),
         la_second_limiting=pole(40e9),
         la_first_curve=Curve(first_x, 0.1 * np.tanh(first_x / 0.025)),
         la_second_curve=Curve(second_x, 0.15 * np.tanh(second_x / 0.04)),

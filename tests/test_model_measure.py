@@ -267,8 +267,10 @@ def complete_measurements():
                                                                                             408e-12]),
         datapath_code=12, datapath_bits=np.ones(4), datapath_start=0.4e-9, datapath_mean_dac=150.0,
         datapath_time=np.linspace(0, 1e-9, 10), datapath_output=np.zeros(10), datapath_input=np.zeros(10),
-        datapath_middle=np.zeros(10), autozero_leak=0.15, offset_code=np.array([-128, 0, 127]),
-        offset_voltage=np.array([-0.08, 0, 0.08]))
+        datapath_middle=np.zeros(10), autozero_leak=0.15, chain_noise_code=np.array([0, 5, 10, 15]),
+        chain_noise_frequency=frequency, chain_noise_stages=np.array(["tia_a", "ctle1"]),
+        chain_noise_stage_density=np.full((4, 2, count), 1e-8), chain_noise_transimpedance=np.ones((4, count)),
+        offset_code=np.array([-128, 0, 127]), offset_voltage=np.array([-0.08, 0, 0.08]))
 
 
 def test_a_complete_set_passes_and_survives_a_file(tmp_path):
@@ -295,6 +297,10 @@ def test_a_complete_set_passes_and_survives_a_file(tmp_path):
     ("autozero_leak", None),
     ("tia_noise_rms", np.ones((3, 1)) * 2e-6),
     ("datapath_code", np.array([12, 12])),
+    ("chain_noise_stage_density", np.full((4, 3, 20), 1e-8)),
+    ("chain_noise_stage_density", np.full((4, 2, 20), np.inf)),
+    ("chain_noise_transimpedance", np.ones((3, 20))),
+    ("chain_noise_stages", np.array([])),
 ])
 def test_a_missing_or_garbled_measurement_fails(name, value):
     measurements = complete_measurements()

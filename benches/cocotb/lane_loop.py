@@ -8,6 +8,7 @@ from cocotb.triggers import ClockCycles, Edge, FallingEdge, First, ReadOnly, Ris
 from cocotb.utils import get_sim_time
 
 import training
+from detectors import with_detector
 from model.parameters import Parameters
 from training import (CODES_A, CODES_B, COMMAND, CTLE_EDGES, CTLE_INDEX, STATUS, TRAIN_TIME, delay_code,
                       merged_conditions, model_for, signed)
@@ -145,8 +146,11 @@ class Lane:
 
 
 def load_model(conditions):
-    """The lane model from the parameter file that the runner wrote, at the case's stimulus and offsets."""
+    """The lane model from the parameter file that the runner wrote, at the case's stimulus and offsets, with the
+    case's detector variant if it names one."""
     parameters = Parameters.from_json(os.environ["KAURI_PARAMETERS"])
+    if conditions.get("detector"):
+        parameters = with_detector(parameters, conditions["detector"])
     start = {"meandac": 256, "offset": 0, "autozero": 0, "trim_even": 0, "trim_odd": 0, "ctle": 8, "delay": 0}
     return parameters, model_for(parameters, start, conditions, seed=conditions["seed"])
 

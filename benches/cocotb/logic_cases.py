@@ -7,6 +7,7 @@ import numpy as np
 from cocotb.triggers import ClockCycles, Timer
 from cocotb.utils import get_sim_time
 
+import trained_lane
 import training
 from lane_loop import (case_conditions, decoded, load_model, read_codes, run_training, start_lane, wait_for_state,
                        wait_for_step)
@@ -15,7 +16,7 @@ from training import (CHECKER, CLK500_NS, COMMAND, DONE, ERRORS_EVEN, ERRORS_ODD
                       signed)
 
 # Time-outs of each step in clk500 cycles, a quarter above its worst case, as the training guide's table gives them
-STEP_LIMITS = {0: 821, 1: 927, 8: 825, 2: 7977, 3: 2562, 4: 2562, 5: 32591, 6: 2562, 7: 3447}
+STEP_LIMITS = {0: 821, 1: 927, 8: 825, 2: 7977, 3: 2562, 4: 2562, 5: 34066, 6: 2562, 7: 3447}
 STEP_1B = 8
 # The TIMEOUT register (the register guide), and the shift that the time-out cases write to it: every step's time-out
 # shifted right by 5 falls well inside the step on the model's lane
@@ -98,15 +99,27 @@ async def trained(dut, name, changes=None):
     return parameters, conditions, lane, host, result
 
 
-def done_figures(parameters, conditions, result):
-    """Judge a training that must end done; raise on any miss."""
+def done_figures(parameters, conditions, result, ranked=False):
+    """Judge a training that must end done, then count the trained lane's own errors over 1e5 bits a slicer, and
+    with ranked compare its CTLE code with the model's best at 1e-12; raise on any miss, with every figure."""
     assert result["status"] == DONE, (f"training ended in status {result['status']} ({result['status_name']}) in "
                                       f"step {result['step_name']}")
     assert result["train_time_us"] is not None and result["train_time_us"] <= 100.0, \
         f"training took {result['train_time_us']} us"
     failures, figures = training.judge_training(parameters, result["codes"], conditions)
-    assert not failures, "; ".join(failures)
     figures["train_time_us"] = result["train_time_us"]
+    errors, bits = trained_lane.lane_errors(parameters, result["codes"], conditions, seed=conditions["seed"] + 300)
+    figures.update({"lane_errors": errors, "lane_bits_a_slicer": bits})
+    failure = trained_lane.error_failure(errors, bits)
+    if failure:
+        failures.append(failure)
+    if ranked:
+        openings, code = trained_lane.code_figures(parameters, result["codes"], conditions["swing_uapp"])
+        figures.update(code)
+        failure = trained_lane.code_failure(result["codes"]["ctle"], openings)
+        if failure:
+            failures.append(failure)
+    assert not failures, "; ".join(failures) + f"; figures {figures}"
     return figures
 
 
@@ -286,6 +299,13 @@ async def phase_0_then_scan_and_patterns(dut):
         state.update(parameters=parameters, conditions=conditions, lane=lane, host=host, result=result)
         return done_figures(parameters, conditions, result) | {"codes": result["codes"]}
 
+    async def kept_code_case():
+        codes = state["result"]["codes"]
+        openings, figures = trained_lane.code_figures(state["parameters"], codes, state["conditions"]["swing_uapp"])
+        failure = trained_lane.code_failure(codes["ctle"], openings)
+        assert not failure, f"{failure}; figures {figures}"
+        return figures
+
     async def needs_training(body):
         assert state and state["result"]["status"] == DONE, "no trained lane to run on"
         return await body()
@@ -293,6 +313,8 @@ async def phase_0_then_scan_and_patterns(dut):
     failed = []
     for name, body in (
             ("training at data phase 0 UI", training_case),
+            ("kept CTLE code within one code of the model's best at 1e-12",
+             lambda: needs_training(kept_code_case)),
             ("margin scan against the model's contour",
              lambda: needs_training(lambda: scan_against_contour(dut, state["parameters"], state["conditions"],
                                                                  state["result"], state["host"]))),
@@ -320,6 +342,32 @@ async def phase_0_5(dut):
 @case_test
 async def phase_0_75(dut):
     await training_at_phase(dut, 0.75)
+
+
+# Detectors across the specification's slope range and a lighter one, each in tests/cases/detectors.json. The
+# lighter detector's best code lies furthest from the lock code, so its case also ranks the kept CTLE code.
+
+async def detector_case(dut, name, ranked=False):
+    async def body():
+        parameters, conditions, _, _, result = await trained(dut, f"detector_{name}", {"detector": name})
+        return done_figures(parameters, conditions, result, ranked=ranked) | {"codes": result["codes"]}
+    await checked(dut, f"training on the {name} detector" + (", kept CTLE code against the best" if ranked else ""),
+                  body)
+
+
+@case_test
+async def detector_slope_5db(dut):
+    await detector_case(dut, "slope_5db")
+
+
+@case_test
+async def detector_slope_10db(dut):
+    await detector_case(dut, "slope_10db")
+
+
+@case_test
+async def detector_lighter(dut):
+    await detector_case(dut, "lighter", ranked=True)
 
 
 # Offsets

@@ -204,15 +204,35 @@ async def trim_beyond_its_range_ends_on_a_rail(dut):
 
 
 @cocotb.test()
-async def eye_past_the_mean_dac_reach_ends_on_a_rail(dut):
-    dut._log.info("offset_cal: step 3 with an eye taller than the mean DAC's reach")
+async def eye_wider_than_the_mean_dac_reach_is_no_rail(dut):
+    dut._log.info("offset_cal: step 3 with an eye taller than the mean DAC's reach, from near its upper edge")
     plant = ChainPlant(mean_centre=200, offset_zero=0, trim_centres=(0, 0), half_heights=(150, 150))
     windows = await setup(dut, plant)
     await run_op(dut, windows, OP_ZERO)
     await run_op(dut, windows, OP_COARSE_MEAN)
     assert flags(dut) == (0, 0)
+    start = read_cal_codes(dut)["meandac"]
     await run_op(dut, windows, OP_FINE_MEAN)
-    assert flags(dut)[0] == 1
+    meandac = read_cal_codes(dut)["meandac"]
+    dut._log.info(f"offset_cal: the mean DAC moved from {start} to {meandac}, the eye spans 51 to 349")
+    assert flags(dut) == (0, 0), f"a wide eye read as a rail: flags {flags(dut)}"
+    # the edge found lies within 2 codes of the eye's, the other end of the reach 128 codes from the start
+    assert abs(start - meandac) >= 60, f"the mean DAC moved only from {start} to {meandac}"
+    assert abs(meandac - plant.mean_centre) < 150 - 60, f"the mean DAC ended at {meandac}, near the eye's edge"
+
+
+@cocotb.test()
+async def eye_past_the_mean_dac_end_ends_on_a_rail(dut):
+    dut._log.info("offset_cal: step 3 with an eye that runs past mean DAC code 0")
+    plant = ChainPlant(mean_centre=20, offset_zero=0, trim_centres=(0, 0), half_heights=(100, 100))
+    windows = await setup(dut, plant)
+    await run_op(dut, windows, OP_ZERO)
+    await run_op(dut, windows, OP_COARSE_MEAN)
+    assert flags(dut) == (0, 0)
+    start = read_cal_codes(dut)["meandac"]
+    await run_op(dut, windows, OP_FINE_MEAN)
+    dut._log.info(f"offset_cal: the mean DAC moved from {start} to {read_cal_codes(dut)['meandac']}")
+    assert flags(dut)[0] == 1, "an eye past the mean DAC's code 0 did not read as a rail"
 
 
 @cocotb.test()

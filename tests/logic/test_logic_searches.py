@@ -3,11 +3,11 @@ from logic_build import check
 
 
 def test_offset_cal():
-    check("offset_cal", "cocotb_offset_cal", ["rx_pkg", "offset_cal"], least_tests=12)
+    check("offset_cal", "cocotb_offset_cal", ["rx_pkg", "offset_cal"], least_tests=13)
 
 
 def test_ctle_search():
-    check("ctle_search", "cocotb_ctle_search", ["rx_pkg", "ctle_search"], least_tests=10)
+    check("ctle_search", "cocotb_ctle_search", ["rx_pkg", "ctle_search"], least_tests=13)
 
 
 def test_delay_search():

@@ -40,7 +40,7 @@ take junction areas and perimeters, so every device carries them. The parents `c
 | TIA half (two; half B carries the 630 fF replica) | `analog/tia_half.sp` | `in out vb1 vb2 vdd vss`, parameter `creplica` |
 | mean-current DAC, 9 bits | `analog/meandac.sp` | `out code8 … code0 ibias vdd vss` |
 | bias from one 20 µA reference | `analog/bias.sp` | `iref vb1 vb2 ibctle1 ibctle2 ibctle3 ibla1 ibla2 ibdac iboffset vdd vss` |
-| CTLE stage (three in `ctle.sp`, one code) | `analog/ctle_stage.sp` | `inp inn outp outn c3 c2 c1 c0 vdd vss ibias` |
+| CTLE stage (three in `ctle.sp`: CTLE1 and CTLE2 on the one code, CTLE3 held at code 0, as the guide Front end gives) | `analog/ctle_stage.sp` | `inp inn outp outn c3 c2 c1 c0 vdd vss ibias`, parameters `rdeg`, `cdeg`, `rfilter`, `cfilter` |
 | autozero switch across CTLE2's inputs (in `ctle.sp`) | `analog/autozero.sp` | `inp inn enable vdd vss` |
 | offset DAC at the LA's input, signed 8 bits (in `la.sp`) | `analog/offsetdac.sp` | `outp outn code7 … code0 ibias vdd vss` |
 | Cherry-Hooper LA stage (two in `la.sp`) | `analog/la_stage.sp` | `inp inn outp outn vdd vss ibias` |
@@ -70,7 +70,7 @@ with its 2:1 stage `rx_deser2` on clk1g. The reset enters each clock domain thro
 | signal monitor | `rtl/signal_monitor.sv` | free-running windows of 128 words that flag light lost when the ones fall outside the lock step's limits |
 | window counter | `rtl/win_count.sv` | windows of 128 or 64 words after 16 of settling: errors and ones of each slicer |
 | offset calibration | `rtl/offset_cal.sv` | offset DAC with autozero, coarse and fine mean DAC, coarse and fine trims |
-| CTLE search | `rtl/ctle_search.sv` | upper and lower offset edges at every code, keeps the widest at its own centre |
+| CTLE search | `rtl/ctle_search.sv` | upper and lower offset edges at every code, error-free edges at the two widest, keeps the widest extrapolated to 1e-12 at its own centre |
 | delay search | `rtl/delay_search.sv` | lock attempts and delay centring, with the rule for delay code 0 |
 | delay control | `rtl/delay_ctl.sv` | 6-bit code to 63 thermometer lines, one line a clk500 cycle |
 | scan sequencer | `rtl/scan_seq.sv` | bathtub and trim edges at every delay code, kept in a ring of 64 entries that reads of SCAN_ERRORS rotate |
@@ -189,6 +189,11 @@ The plan's block budgets that no row holds, against the schematic:
 The TIA figures come from the `tia` bench, which no row uses, so `signoff run` does not run it; run it with
 `signoff sim signoff/kauri.toml tia --corner CORNER`. The model takes the TIA's measured response at both means and
 its measured noise. The chain's offsets come from the `chainoffset` bench.
+
+`make bound` puts an ideal, noiseless linear equaliser behind the detector and the measured TIA pair and finds the
+best Q at the LA's input at 200 uApp with 1 ps rms of jitter, from the model bench's block data, into
+`doc/bound.md`. On CI's run of 2026-12-21 (schematic) it reaches Q 6.81 at ss_hot and 7.95 to 9.49 elsewhere,
+against Q 7.03 for BER 1e-12, so at ss_hot the TIA's input noise must fall by a factor of at least 1.03.
 
 ### Lane model
 
