@@ -70,6 +70,23 @@ def loss_and_slope(response):
     return float(-decibels[2]), float(decibels[1] - decibels[2])
 
 
+def detector_subckt(name, path=DETECTORS):
+    """A detector subcircuit of the form of benches/detector.sp for a named variant: a prompt share and four
+    branches, each a current copy into 1 kohm and the capacitance of its pole, copied on to the pad by 1 mS."""
+    detectors = load_detectors(path)
+    if name not in detectors:
+        raise DetectorError(f"no detector {name} in {path}; it holds {sorted(detectors)}")
+    entry = detectors[name]
+    lines = [f"* Detector variant {name}, written from {path.name}", ".subckt detector photo pad", "Vsense photo 0 0",
+             f"Fprompt pad 0 Vsense {float(entry['prompt']):.6g}"]
+    for index, (share, pole) in enumerate(entry["branches"], start=1):
+        lines += [f"Fdiff{index} 0 diff{index} Vsense {float(share):.6g}", f"Rdiff{index} diff{index} 0 1k",
+                  f"Cdiff{index} diff{index} 0 {1 / (2 * math.pi * 1e3 * float(pole)):.6g}",
+                  f"Gdiff{index} pad 0 diff{index} 0 1m"]
+    lines += ["Cjunction pad 0 {480f*cfac}", "Cpad pad 0 {150f*cfac}", ".ends detector"]
+    return "\n".join(lines) + "\n"
+
+
 def with_detector(parameters, name, path=DETECTORS):
     """The parameters with the named variant's short-circuit response in place of the fitted detector."""
     detectors = load_detectors(path)

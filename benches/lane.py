@@ -207,7 +207,7 @@ Alogic_flag [last_word_d] [last_word] flag_to_analog
 # Deck
 
 def write_deck(folder, header, netlist, codes, vdd, wireload=1.0, behavioural=False, step=TIME_STEP,
-               shunt=SHUNT):
+               shunt=SHUNT, detector=None):
     """Write the lane deck and its logic; return the deck's path, the bits sent and the latest stop time."""
     if not wireload > 0:
         raise LaneError(f"wire-load factor {wireload} is not positive")
@@ -256,7 +256,7 @@ def write_deck(folder, header, netlist, codes, vdd, wireload=1.0, behavioural=Fa
 .param cw={{0.15f*cfac*{wireload}}}
 {includes}
 {parents}
-.include {os.path.join(ROOT, 'benches/detector.sp')}
+.include {detector or os.path.join(ROOT, 'benches/detector.sp')}
 
 * The gates used as load capacitors leave inner device nodes singular at DC, and the dynamic TSPC nodes are
 * bistable, so the operating point converges only with a 1 Gohm shunt on every node. It draws under 1 nA a node.
@@ -555,10 +555,12 @@ def read_la_input(folder, stop):
     return time, waves[LA_INPUT]
 
 
-def run_lane(folder, header, netlist, vdd, codes, wireload=1.0, behavioural=False, step=TIME_STEP, aperture=0.0):
+def run_lane(folder, header, netlist, vdd, codes, wireload=1.0, behavioural=False, step=TIME_STEP, aperture=0.0,
+             detector=None):
     """Run the transistor lane on the given codes and return its figures and eye profile."""
     print(f"lane: codes {codes}, step {step * 1e12:.3g} ps", file=sys.stderr)
-    deck, bits, _ = write_deck(folder, header, netlist, codes, vdd, wireload, behavioural, step)
+    deck, bits, _ = write_deck(folder, header, netlist, codes, vdd, wireload, behavioural, step,
+                               detector=detector)
     print(f"lane: running {deck}", file=sys.stderr)
     try:
         run_ngspice(folder, deck)
@@ -566,7 +568,8 @@ def run_lane(folder, header, netlist, vdd, codes, wireload=1.0, behavioural=Fals
         # Every gmin and source stepping can fail at some codes with the 1 Gohm shunt; 100 Mohm holds the floating
         # nodes firmer and still draws under 10 nA a node, a time constant of 100 ns on a 1 fF node.
         print(f"lane: {error}; running again with a {RETRY_SHUNT:.3g} ohm shunt on every node", file=sys.stderr)
-        deck, bits, _ = write_deck(folder, header, netlist, codes, vdd, wireload, behavioural, step, RETRY_SHUNT)
+        deck, bits, _ = write_deck(folder, header, netlist, codes, vdd, wireload, behavioural, step, RETRY_SHUNT,
+                                   detector)
         run_ngspice(folder, deck)
         print("lane_operating_point_retries = 1")
     print("lane: reading the waveforms", file=sys.stderr)
@@ -579,13 +582,19 @@ def run_lane(folder, header, netlist, vdd, codes, wireload=1.0, behavioural=Fals
     return figures, profile
 
 
-def trained_codes(folder, header, netlist, wireload=1.0):
+def trained_codes(folder, header, netlist, wireload=1.0, detector=None):
     """Measure the blocks, fit the model and train the logic on it; return the codes and what the model says."""
     from training import CONDITIONS, TrainingError, fitted_model, train
     from model.measure import MeasurementError
     from model.rational import FitError
     try:
         _, parameters = fitted_model(folder, header, netlist, "lane", wireload)
+        if detector:
+            from detectors import DetectorError, with_detector
+            try:
+                parameters = with_detector(parameters, detector)
+            except DetectorError as error:
+                raise LaneError(str(error)) from error
         result = train(parameters, CONDITIONS, os.path.join(folder, "training"))
     except (TrainingError, MeasurementError, FitError, OSError) as error:
         raise LaneError(str(error)) from error
@@ -629,6 +638,8 @@ def main():
     parser = argparse.ArgumentParser(description="Run the Kauri lane at one corner.")
     parser.add_argument("--behavioural", action="store_true", help="use the behavioural reference blocks")
     parser.add_argument("--wireload", type=float, default=1.0, help="wire load factor")
+    parser.add_argument("--detector", help="a detector variant of tests/cases/detectors.json in place of the "
+                        "specification's, for the model's training and the lane alike")
     arguments = parser.parse_args()
 
     try:
@@ -647,17 +658,29 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     print(f"lane: corner {corner}", file=sys.stderr)
     parameters = None
+    detector = None
     try:
+        if arguments.detector:
+            from detectors import DetectorError, detector_subckt
+            detector = os.path.join(folder, "detector_variant.sp")
+            print(f"lane: detector {arguments.detector}", file=sys.stderr)
+            try:
+                text = detector_subckt(arguments.detector)
+            except DetectorError as error:
+                raise LaneError(str(error)) from error
+            with open(detector, "w") as handle:
+                handle.write(text)
         if "LANE_CODES" in os.environ:
             codes = read_codes(os.environ["LANE_CODES"])
         elif arguments.behavioural:
             raise LaneError("the behavioural blocks have no model to train on; give their codes in LANE_CODES")
         else:
-            codes, parameters, train_time = trained_codes(folder, header, netlist, arguments.wireload)
+            codes, parameters, train_time = trained_codes(folder, header, netlist, arguments.wireload,
+                                                          arguments.detector)
             print(f"train_time_us = {train_time:.6g}")
         write_codes(os.path.join(folder, CODES_FILE), codes)
         figures, profile = run_lane(folder, header, netlist, vdd, codes, arguments.wireload, arguments.behavioural,
-                                    step, codes.get("aperture_ps", 0.0) * 1e-12)
+                                    step, codes.get("aperture_ps", 0.0) * 1e-12, detector)
         if parameters is not None:
             print("lane: the model's eye at the same codes", file=sys.stderr)
             figures["model_eye_height_mv"], figures["model_eye_error_pct"] = model_eye_error(

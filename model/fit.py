@@ -8,7 +8,7 @@ from model.measure import MeasurementError
 from model.parameters import Curve, Parameters
 from model.rational import FitError, fit_rational
 
-ORDERS = {"detector": 4, "tia": 6, "ctle": 8, "la": 4}
+ORDERS = {"detector": 4, "tia": 6, "ctle": 8, "la": 4, "limiting": 6}
 DELAY_LIMITS = {"detector": 2e-12, "tia": 10e-12, "ctle": 10e-12, "la": 5e-12}
 LARGEST_RESIDUAL = 0.01
 # Noise bandwidth of a rectangular aperture of length w is 1 / (2 w); its interquartile range is w / 2.
@@ -123,7 +123,9 @@ def limiting_dynamics(measurements, second_curve, taps=64, top=40e9):
         raise FitError(f"the LA's limiting dynamics have a DC gain of {gain:.3g}, far from the static curve's")
     frequency = np.logspace(6, np.log10(top), 100)
     response = np.exp(-2j * np.pi * np.outer(frequency, np.arange(taps)) * step) @ taps_values / gain
-    model = fit_rational(frequency, response, ORDERS["la"], "la_second_limiting", DELAY_LIMITS["tia"],
+    # the ringing in limiting takes two more poles than the small-signal stage; with doubled wire load at ss_cold
+    # four poles left 5.06 % rms
+    model = fit_rational(frequency, response, ORDERS["limiting"], "la_second_limiting", DELAY_LIMITS["tia"],
                          largest=5 * LARGEST_RESIDUAL)
 
     # the rational filter in the time domain against the transistors

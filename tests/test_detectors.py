@@ -71,3 +71,27 @@ def test_a_missing_or_empty_file_fails(tmp_path):
     empty.write_text(json.dumps({"detectors": {}}))
     with pytest.raises(detectors.DetectorError):
         detectors.load_detectors(empty)
+
+
+def test_the_written_subcircuit_has_the_variants_short_circuit_response(tmp_path):
+    print("detectors: AC of the lighter variant's subcircuit in ngspice", file=sys.stderr)
+    (tmp_path / "variant.sp").write_text(detectors.detector_subckt("lighter"))
+    (tmp_path / "run.sp").write_text("\n".join([
+        "Detector variant AC", ".param cfac=1", ".include variant.sp", "Iphoto 0 photo dc 0 ac 1",
+        "Xdetector photo pad detector", "Vshort pad 0 0", ".control", "ac lin 3 1e6 8e9",
+        "wrdata short.txt real(i(vshort)) imag(i(vshort))", ".endc", ".end", ""]))
+    import subprocess
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = np.loadtxt(tmp_path / "short.txt", ndmin=2)
+    frequency = data[:, 0]
+    measured = -(data[:, 1] + 1j * data[:, 3])
+    expected = detectors.short_circuit_response(detectors.load_detectors()["lighter"]).response(frequency)
+    assert np.allclose(measured, expected, rtol=1e-3), (measured, expected)
+    # a factor of 2 on the prompt share would not pass
+    assert abs(measured[-1]) < 0.6 and abs(measured[0]) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_the_subcircuit_of_an_unknown_variant_fails():
+    with pytest.raises(detectors.DetectorError, match="no detector"):
+        detectors.detector_subckt("nokit")
