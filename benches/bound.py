@@ -486,9 +486,10 @@ def write_document(reports, path, run):
         "best of the eight leading targets reaches Q 7.03, so a factor below one is how much the noise must fall.",
         "",
         "The measured noise stops at 12 GHz. Past it the density is held at its 12 GHz value up to 100 GHz, the "
-        "end of the AC data. The density still rises there, so this is optimistic, and the lane model, which "
-        "counts no noise past 12 GHz, is more optimistic still: the column \"to 12 GHz\" gives the best target's "
-        "Q counted as the model counts it. The linear MMSE equaliser behind a matched filter, with the ISI taken "
+        "end of the AC data. The density still rises there, so this is optimistic, and counting no noise past "
+        "12 GHz is more optimistic still: the column \"to 12 GHz\" gives the best target's Q counted that way. "
+        "The lane model takes the whole chain's noise over its whole band. The linear MMSE equaliser behind a "
+        "matched filter, with the ISI taken "
         "as Gaussian and no jitter, is the check from above: no linear equaliser does better than its Q without "
         "jitter.",
         "",

@@ -326,16 +326,17 @@ def run_ngspice(folder, deck):
 
 def check_log(text, returncode):
     """Raise on a failed or aborted ngspice run."""
-    if returncode != 0:
-        raise LaneError(f"ngspice exited with code {returncode}")
     # the stop on the logic's flag pauses the analysis, which is no abort
     text = re.sub(FLAG_PAUSE, "condition met: stop on the last word", text)
-    line = abort_line(text, ABORT_PATTERNS)
-    if line:
-        raise LaneError(f"ngspice aborted: {line}")
+    # a lost operating point ends the run with exit code 1 and an abort, so it is told apart first
     line = lost_operating_point(text)
     if line:
         raise OperatingPointError(f"ngspice found no operating point: {line}")
+    if returncode != 0:
+        raise LaneError(f"ngspice exited with code {returncode}")
+    line = abort_line(text, ABORT_PATTERNS)
+    if line:
+        raise LaneError(f"ngspice aborted: {line}")
     if "Transient" not in text and "transient" not in text:
         raise LaneError("ngspice log shows no transient analysis")
 

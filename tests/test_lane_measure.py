@@ -377,12 +377,15 @@ def test_check_log_fails_on_a_singular_matrix_only_without_an_operating_point():
 
 def test_a_lost_operating_point_is_the_one_failure_that_the_lane_starts_again():
     with open(os.path.join(CASES, "singular_unrecovered.log")) as handle:
+        unrecovered = handle.read()
+    # ngspice ends such a run with exit code 1 as often as 0
+    for code in (0, 1):
         with pytest.raises(lane.OperatingPointError):
-            lane.check_log(handle.read(), 0)
-    with open(os.path.join(CASES, "aborted.log")) as handle:
-        text = handle.read()
+            lane.check_log(unrecovered, code)
+    # an abort with its operating point found is no reason to start again
+    text = "Transient analysis\nError: unknown vector v(nothing)\ntran simulation(s) aborted\n"
     with pytest.raises(lane.LaneError) as caught:
-        lane.check_log(text, 0)
+        lane.check_log(text, 1)
     assert not isinstance(caught.value, lane.OperatingPointError)
 
 
@@ -443,9 +446,11 @@ def run_script(tmp_path, script):
 
 
 def test_script_fails_on_an_aborted_run(tmp_path):
+    # its transient lost the operating point, so the lane starts it once more with the firmer shunt, and fails
     result = run_script(tmp_path, f"cat {os.path.join(CASES, 'aborted.log')}\nexit 0\n")
     assert result.returncode != 0
-    assert "aborted" in result.stderr
+    assert result.stderr.count("running again") == 1
+    assert "no operating point" in result.stderr
 
 
 def test_script_fails_on_a_garbled_waveform(tmp_path):
