@@ -267,8 +267,13 @@ error-free eye.
      - critical
      - The model takes the whole chain's noise from a ``.noise`` of the front-end deck, and the front end is
        redesigned for margin.
-     - Own row ``ber_at_200uapp``, at least 12 at every corner, with the whole chain's noise and 1 ps rms jitter.
-     - Not built yet; the front end's margin work.
+     - Own row ``ber_at_200uapp``, at least 12 at every corner, with the whole chain's noise and 1 ps rms jitter;
+       the model bench prints each stage's share, ``sensitivity_uapp``, ``flatness_pp_db`` and
+       ``ber_at_100uapp_chain``; ``tests/test_model_noise.py``; ``make bound`` (``doc/bound.md``).
+     - Built, row not met. The ``.noise`` runs at codes 0, 5, 10 and 15 in every fit (about 5 CPU-seconds) and
+       matches the review's 2.42 mV at ff_hot, code 8, on the first front end. The front end for margin
+       (``doc/front_end.md``) raises -log10 BER at 200 uApp from 2.3 to 5.2 to 9.7 at tt, 13.4 at ss_cold, 8.5 at ss_hot, 5.7 at ff_cold, 3.8 at ff_hot (CI); the fast corners lose
+       it to noise above 12 GHz. Pending with three attempts.
    * - N2
      - From step 3 on a window counts as open with up to 8 errors a slicer in 2048 bits, so a lane near 4e-3 ends
        done.
@@ -276,13 +281,21 @@ error-free eye.
      - Codes ranked by their opening extrapolated to the target rate; checks, the no-eye verdict and a final dwell at
        zero errors.
      - Logic bench cases in which a lane at about 1e-4 ends in a failing status, at tt and ff_hot.
-     - Not built yet; the ranking with the front end's margin, the zero-error checks after it.
+     - Ranking built: step 5 keeps the two widest codes at the 4e-3 contour, probes their zero-error edges and keeps
+       the larger opening extrapolated to Q 7.03 (``doc/training.rst``), worst case 89.2 us. Own row
+       ``ctle_code_distance`` not met: 5 at tt, 3 at ss_cold, 2 at ss_hot, 1 at ff_cold, 7 at ff_hot (CI), since the best code at 1e-12 is not among the finalists.
+       The zero-error checks and the dwell follow with the release.
    * - N3
      - A logic that keeps the lock code 8 passes the logic bench at every corner.
      - major
      - As N2's test, with a planted fault that keeps the lock code.
-     - As N2.
-     - Not built yet; the front end's margin work.
+     - The logic bench's training cases count the trained model lane's errors over 102,400 bits a slicer and fail
+       on any; a case holds the kept code within one of the model's best at 1e-12; ``tests/test_trained_lane.py``
+       (a lane at about 1e-4 fails); ``tests/logic/test_logic_keep_lock_fault.py`` applies
+       ``logic_ctle_keeps_lock.patch`` on a lighter detector whose best code lies 4 from the lock code.
+     - Built. The patch is caught ("kept CTLE code 8 lies 4 codes from code 4"). Two cases fail and are listed
+       (``logic_failures``): the kept code 3 from the best at tt, and a mean past the DAC ending its rail in step 3;
+       the unpatched logic keeps code 6 on the lighter detector, an expected failure.
    * - N4
      - Light removed after training leaves STATUS done and LOCKED at 1; light lost in step 5 reads "no open eye", in
        step 1b "trim at a rail".
@@ -313,8 +326,11 @@ error-free eye.
        the eye by 0.1 %.
      - major
      - The model starts as the lane does, and an own row compares the eye at the LA's input within 20 %.
-     - Own row on the eye at CTLE3's output, lane against model.
-     - Not built yet; the front end's margin work.
+     - Own row ``model_agreement_la_input`` on the eye at CTLE3's output, lane against model, same bits and
+       measure, within 20 % at every corner.
+     - Built. The compared model eyes start from the mean; ``lane.model_la_input_error_pct`` 1.06 % at tt, 2.91 % at ss_cold, 1.57 % at ss_hot, 0.21 % at ff_cold, 0.53 % at ff_hot (CI).
+       CTLE code 3 in place of code 8 at ss_cold reads -59.4 % there against 5.3 % at the slicers;
+       ``tests/test_la_input_agreement.py``.
    * - N7
      - Slicer O's instant was taken from CK falling, but CKB, which clocks it, rises 0.8 to 1.2 ps earlier.
      - minor
@@ -337,5 +353,59 @@ error-free eye.
        eye" or "mean DAC at a rail".
      - critical
      - The CTLE's range and the training cover 5 to 10 dB per decade and a lighter detector at every corner.
-     - Training cases on the model over that range, at tt and ff_hot.
-     - Not built yet; the front end's margin work.
+     - Training cases on the model on three detectors of ``tests/cases/detectors.json`` (5 and 10 dB per decade at
+       16.3 dB, and 8 dB at 8 GHz), in the logic bench at tt and the model bench at tt and ff_hot, own row
+       ``detector_training``; step 3 calls a rail only where its search ran to the DAC's own end.
+     - Built. tt: 3 of 3 ended done; ff_hot: 2 of 3 ended done (CI).
+
+Review of the plan for the margin and the release
+-------------------------------------------------
+
+One reviewer read the plan for the front end's margin and the release against the findings above. P1 to P5 come from
+that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 22 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Built, latest result
+   * - P1
+     - With the whole chain's noise, ff_hot has Q about 2.5 at the LA's input, so the new noise alone, or zero-error
+       training alone, ends training in a failing status there and takes ``training_time`` and the lane rows with it.
+     - critical
+     - The new noise lands in one change with the redesigned front end; the zero-error checks come after it.
+     - ``training_time`` and the lane rows at every corner in CI.
+     - Built. training_time 57.5 us, 52.7 us, 50.4 us, 48.5 us, 37.3 us and no lane error at any corner (CI).
+   * - P2
+     - A final dwell and zero-error searches at every code pass 100 us.
+     - major
+     - Zero-error edges by a probe or two inward from the 4e-3 edges at the few best codes.
+     - ``tests/logic/test_logic_time.py`` against the worst-case sum of ``doc/training.rst``.
+     - Built for the ranking: two finalists, worst case 89.2 us. The dwell follows with the release.
+   * - P3
+     - The 200 uApp row may be out of reach with the first TIA.
+     - major
+     - A bound first: an ideal equaliser behind the measured TIA pair.
+     - ``make bound``, ``doc/bound.md``, ``tests/test_bound.py``.
+     - Built. On the first front end the bound is Q 6.81 at ss_hot and 7.95 to 9.49 elsewhere; with half A's noise
+       alone, Q 9.5, which the front end for margin takes by filtering half B.
+   * - P4
+     - CI passes 200 CPU-minutes with the flow and two more faults.
+     - major
+     - The chain's ``.noise`` at four codes with interpolation; the layout fault stops after the floorplan.
+     - ``/usr/bin/time`` of ``.ci/run``; ``doc/cpu_time.md``.
+     - Not met: CI took 286.9 CPU-minutes (16,789.8 s user and 362.5 s system) and 72.1 minutes on 8 cores at commit 4b49941; pending as ci_cpu_time.
+   * - P5
+     - Three planned tests could not fail: a crossing slack only printed, a keep-lock search at a corner whose best
+       code is the lock code, an edge search one step short inside the CTLE tolerance.
+     - major
+     - An own row on the crossing's window; a lane whose best code lies 3 or more from the lock code; an own row on
+       the kept code's distance from the best at every corner.
+     - ``flow_crossing_window``; ``tests/logic/test_logic_keep_lock_fault.py``; ``ctle_code_distance``.
+     - Built. The layout fault moves the window by 500 ps; the keep-lock patch is caught on a lighter detector
+       whose best code is 4; ``ctle_code_distance`` is pending.

@@ -83,7 +83,7 @@ The registers are in `doc/registers.rst` and the training sequence, its rules an
 ## Results
 
 Every figure in the table below comes from `signoff run signoff/kauri.toml` (the second half of `make test`) in CI
-on 2026-12-21 at commit 9e73031. The analog rows come from the schematic. `training_time` and `ber_at_100uapp` come
+on 2026-12-22 at commit 4b49941, which ended SIGNOFF FAIL on one planted fault alone (see the pending list). The analog rows come from the schematic. `training_time` and `ber_at_100uapp` come
 from the lane model fitted to the schematic's block benches in the same run, the `logic_*` rows from the logic's
 cocotb bench in Icarus, and the `flow_*` rows from the OpenROAD flow's own reports on the routed logic. The lane
 runs on the codes that the logic trained on that model at each corner. A blank cell is a corner the row does not
@@ -103,63 +103,71 @@ error count shows that the lane carries data, not a low error rate.
 | prbs7_errors | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | met | `lane` |
 | prbs7_errors_typical | ≤ 0 | bits | 0 |  |  |  |  | met | `lane` |
 | prbs7_bits | ≥ 127 | bits | 127 | 127 | 127 | 127 | 127 | met | `lane` |
-| eye_height | ≥ 50 | mVppd |  | 317.1 | 304 |  |  | met | `lane` |
-| eye_width | ≥ 0.5 | UI |  | 0.7845 | 0.6989 |  |  | met | `lane` |
-| latency | ≤ 6 | ns | 2.121 | 2.152 | 2.163 | 2.086 | 2.094 | met | `lane` |
-| energy | ≤ 1.2 | pJ/bit | 0.2929 |  |  |  |  | met | `lane` |
-| model_agreement | ≤ 20 | % | 3.144 | 5.156 | 4.672 | 3.741 | 2.98 | met | `lane` |
+| eye_height | ≥ 50 | mVppd |  | 308.5 | 311.6 |  |  | met | `lane` |
+| eye_width | ≥ 0.5 | UI |  | 0.7309 | 0.798 |  |  | met | `lane` |
+| latency | ≤ 6 | ns | 2.123 | 2.163 | 2.175 | 2.087 | 2.099 | met | `lane` |
+| energy | ≤ 1.2 | pJ/bit | 0.328 |  |  |  |  | met | `lane` |
+| model_agreement | ≤ 20 | % | 2.741 | 5.223 | 4.095 | 0.9928 | 12.56 | met | `lane` |
 | wireload_prbs7_errors | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | met | `wireload` |
 | wireload_prbs7_bits | ≥ 127 | bits | 127 | 127 | 127 | 127 | 127 | met | `wireload` |
-| wireload_eye_height | ≥ 50 | mVppd |  | 317.1 | 307.9 |  |  | met | `wireload` |
-| wireload_eye_width | ≥ 0.5 | UI |  | 0.7823 | 0.7254 |  |  | met | `wireload` |
-| wireload_latency | ≤ 6 | ns | 2.128 | 2.168 | 2.18 | 2.091 | 2.099 | met | `wireload` |
-| wireload_energy | ≤ 1.2 | pJ/bit | 0.2944 |  |  |  |  | met | `wireload` |
-| ctle_peaking_low | ≤ 3 | dB |  | 0.9042 | 0.6548 |  |  | met | `ctle` |
-| ctle_peaking_high | ≥ 15 | dB |  | 25.63 | 23.37 |  |  | met | `ctle` |
-| meandac_full_scale | ≥ 300 | uA | 541.7 | 515.9 | 530 | 564.7 | 580 | met | `meandac` |
-| offset_after_trim | ≤ 12 | mV | 1.5 | 1.5 | 2.5 | 2.5 | 2.5 | met | `offset` |
-| offset_before_trim | reported | mV | 50 | 46 | 50 | 50 | 50 | reported (stretch) | `offset` |
+| wireload_eye_height | ≥ 50 | mVppd |  | 306.6 | 311.4 |  |  | met | `wireload` |
+| wireload_eye_width | ≥ 0.5 | UI |  | 0.712 | 0.7966 |  |  | met | `wireload` |
+| wireload_latency | ≤ 6 | ns | 2.133 | 2.178 | 2.192 | 2.095 | 2.102 | met | `wireload` |
+| wireload_energy | ≤ 1.2 | pJ/bit | 0.3364 |  |  |  |  | met | `wireload` |
+| ctle_peaking_low | ≤ 3 | dB |  | 2.352 | 2.06 |  |  | met | `ctle` |
+| ctle_peaking_high | ≥ 15 | dB |  | 22.9 | 20.8 |  |  | met | `ctle` |
+| meandac_full_scale | ≥ 300 | uA | 541.2 | 513.9 | 527.6 | 564.6 | 579.8 | met | `meandac` |
+| offset_after_trim | ≤ 12 | mV | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | met | `offset` |
+| offset_before_trim | reported | mV | 42 | 42 | 42 | 42 | 42 | reported (stretch) | `offset` |
 | offset_seeds | ≥ 32 | seeds | 32 | 32 | 32 | 32 | 32 | met | `offset` |
-| training_time | ≤ 100 | us | 45.1 | 48.31 | 45.93 | 40.71 | 38.11 | met | `model` |
-| ber_at_100uapp | ≥ 12 | -log10(BER) | 5.173 | 7.697 | 8.856 | 4.602 | 3.499 | reported (stretch) | `model` |
-| logic_failures | ≤ 0 | tests | 0 |  |  |  |  | met | `logic` |
-| logic_tests | ≥ 10 | tests | 28 |  |  |  |  | met | `logic` |
+| training_time | ≤ 100 | us | 57.49 | 52.66 | 50.37 | 48.54 | 37.27 | met | `model` |
+| ber_at_100uapp | ≥ 12 | -log10(BER) | 5.866 | 7.496 | 6.56 | 4.099 | 4.287 | reported (stretch) | `model` |
+| logic_failures | ≤ 0 | tests | 2 |  |  |  |  | pending: 2 of 32 logic bench cases fail on the front end for margin, both listed misses: the kept CTLE code lies 3 from the model's best at 1e-12 at phase 0 (as ctle_code_distance), and a mean photocurrent of 641 uA, past the mean DAC's 541 uA, ends "mean DAC at a rail" in step 3, not step 1, because step 1's coarse search crossed at mean DAC code 486. Both passed on the first front end with the first search, where the kept-code case did not exist; the lighter detector's case in tests/logic/test_logic_keep_lock_fault.py keeps code 6 against the best 4 and is marked as an expected failure | `logic` |
+| logic_tests | ≥ 10 | tests | 32 |  |  |  |  | met | `logic` |
 | logic_reset_unknowns | ≤ 0 | outputs | 0 |  |  |  |  | met | `logic` |
-| flow_setup_slack | ≥ 0 | ns | 0.2238 |  |  |  |  | met | `flow` |
-| flow_hold_slack | ≥ 0 | ns | 0.02089 |  |  |  |  | met | `flow` |
-| flow_drc | ≤ 0 | violations | – |  |  |  |  | pending: the flow bench does not run the platform's KLayout DRC deck, so drc_errors is not printed; the detailed router leaves 0 violations. The deck did not finish on this block in 33 CPU-minutes (25 of them in GATE.ACTIVE.S.4) and flags 41 errors on the platform's own gcd example, in stock cells, cell abutments and the power grid's vias (doc/flow.md, Limits; doc/failures.md, Flow) | `flow` |
+| flow_setup_slack | ≥ 0 | ns | 0.2485 |  |  |  |  | met | `flow` |
+| flow_hold_slack | ≥ 0 | ns | 0.01658 |  |  |  |  | met | `flow` |
+| flow_drc | ≤ 0 | violations | – |  |  |  |  | pending: the flow bench does not run the platform's KLayout DRC deck, so drc_errors is not printed; the detailed router leaves 0 violations. The deck did not finish on this block: it stayed in rule ACTIVE.W.2 until the out-of-memory killer stopped it at 15.8 GB after 36.8 CPU-minutes (flat), and stalled in the same rule in KLayout's hierarchical and tiled modes. It flags 41 errors on the platform's own gcd example, in stock cells, cell abutments and the power grid's vias (guide Logic flow, section Limits; failure notes, Logic flow) | `flow` |
 | flow_derate | ≥ 5 | % | 5 |  |  |  |  | met | `flow` |
 | flow_clk500_period | ≤ 2 | ns | 2 |  |  |  |  | met | `flow` |
 | flow_clk1g_period | ≤ 1 | ns | 1 |  |  |  |  | met | `flow` |
-| demux_setup_margin (own) | ≥ 15 | ps | 28.45 |  |  |  |  | met | `demux` |
-| demux_hold_margin (own) | ≥ 15 | ps | 40.22 |  |  |  |  | met | `demux` |
+| demux_setup_margin (own) | ≥ 15 | ps | 33.12 |  |  |  |  | met | `demux` |
+| demux_hold_margin (own) | ≥ 15 | ps | 38.93 |  |  |  |  | met | `demux` |
 | delay_range (own) | ≥ 94 | ps | 119.4 | 121.1 | 140.5 | 112.6 | 128.3 | met | `clock` |
 | delay_step (own) | ≤ 5 | ps | 1.933 | 1.966 | 2.303 | 1.825 | 2.079 | met | `clock` |
 | delay_monotonic (own) | ≥ 0.1 | ps | 1.827 | 1.863 | 2.152 | 1.722 | 1.95 | met | `clock` |
 | delay_walk_slips (own) | ≤ 0 | slips | 0 | 0 | 0 | 0 | 0 | met | `delaystep` |
-| tia_ctle1_headroom (own) | ≥ 0 | mV | 53.37 | 61.9 | 39.59 | 45.07 | 37.11 | met | `headroom` |
-| meandac_range (own) | ≥ 450 | uA | 541.7 | 515.9 | 530 | 564.7 | 580 | met | `meandac` |
-| meandac_lsb (own) | ≤ 1.5 | uA | 1.076 | 1.023 | 1.055 | 1.122 | 1.156 | met | `meandac` |
-| meandac_monotonic (own) | ≥ 0.01 | uA | 1.038 | 0.9898 | 1.01 | 1.083 | 1.105 | met | `meandac` |
-| slicer_trim_step (own) | ≤ 2.5 | mV | 1.953 | 1.734 | 1.745 | 2.214 | 2.189 | met | `slicer` |
-| slicer_trim_range (own) | ≥ 0 | mV | 43.73 | 17.23 | 18.64 | 71.82 | 68.64 | met | `slicer` |
-| slicer_resolution (own) | ≤ 45 | ps | 27.01 | 36.33 | 36.14 | 20.65 | 20.89 | met | `slicer` |
-| lane_sampling_offset (own) | ≥ -0.1 and ≤ 0.1 | UI | -0.02138 | -0.03445 | -0.03784 | -0.02325 | -0.02749 | met | `lane` |
-| lane_eye_centre (own) | ≥ -10 and ≤ 10 | % | 1.247 | -0.3424 | -3.077 | -1.815 | -9.311 | met | `lane` |
-| offset_coverage (own) | ≥ 0 | mV | 29.59 | 25.74 | 39.74 | 17.51 | 26.59 | met | `chainoffset` |
-| slicer_trim_range_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 0 | mV |  | 10.2 | 12.64 |  |  | met | `slicer` |
-| slicer_trim_range_low_supply (own, at vdd=0.665) | ≥ 0 | mV |  |  |  |  | 15.98 | met | `slicer` |
+| tia_ctle1_headroom (own) | ≥ 0 | mV | 50.87 | 14.73 | 18.87 | 42.45 | 40.09 | met | `headroom` |
+| meandac_range (own) | ≥ 450 | uA | 541.2 | 513.9 | 527.6 | 564.6 | 579.8 | met | `meandac` |
+| meandac_lsb (own) | ≤ 1.5 | uA | 1.077 | 1.024 | 1.056 | 1.123 | 1.157 | met | `meandac` |
+| meandac_monotonic (own) | ≥ 0.01 | uA | 1.033 | 0.9646 | 0.9835 | 1.081 | 1.102 | met | `meandac` |
+| slicer_trim_step (own) | ≤ 2.5 | mV | 1.964 | 1.743 | 1.728 | 2.246 | 2.181 | met | `slicer` |
+| slicer_trim_range (own) | ≥ 0 | mV | 48.97 | 20.97 | 22.25 | 77.91 | 74.69 | met | `slicer` |
+| slicer_resolution (own) | ≤ 45 | ps | 25.3 | 33.82 | 32.99 | 19.42 | 21.45 | met | `slicer` |
+| lane_sampling_offset (own) | ≥ -0.1 and ≤ 0.1 | UI | -0.04312 | -0.01335 | -0.02706 | -0.04463 | -0.008706 | met | `lane` |
+| lane_eye_centre (own) | ≥ -10 and ≤ 10 | % | 0.5057 | 0.577 | 0.4383 | 0.01214 | -2.873 | met | `lane` |
+| model_agreement_la_input (own) | ≥ -20 and ≤ 20 | % | 1.063 | 2.911 | 1.567 | 0.2105 | 0.5321 | met | `lane` |
+| ber_at_200uapp (own) | ≥ 12 | -log10(BER) | 9.684 | 13.41 | 8.475 | 5.732 | 3.782 | pending: the model's BER estimate at 200 uApp on the trained codes, with the whole chain's noise from its .noise and 1 ps rms jitter, misses 1e-12 at four corners: -log10 BER 10.9 at tt, 8.2 at ss_hot, 5.7 at ff_cold and 5.6 at ff_hot, and meets it at ss_cold with 13.4 (model bench, schematic blocks, CI of commit 387aa25); the swing that reaches 1e-12 is 213.5 uApp at tt, 183.4 at ss_cold and 275.4 at ss_hot, and more than 300 at ff, against 2.3 to 5.2 before the redesign. The fast corners lose it to noise above 12 GHz, which no band limit holds: the chain's band is 12 to 14 GHz there. Three attempts (failure notes, Front end for margin): the redesign (TIA Rf 450 ohm, CTLE at twice the width, half B filtered), a band-limit capacitor at CTLE3 (dropped: the pole moves 2.25 times with rfac x cfac), CTLE3 on the code with lower zeros in CTLE1 and CTLE2. The bound behind an ideal equaliser is Q 6.81 at ss_hot with both TIA halves' noise and Q 9.5 with half A's alone (bound analysis) | `model` |
+| ctle_code_distance (own) | ≤ 1 | codes | 5 | 3 | 2 | 1 | 7 | pending: the CTLE search keeps a code 3 from the model's best at 1e-12 at tt (12 against 9), 3 at ss_cold (14 against 11), 4 at ss_hot (15 against 11) and 2 at ff_hot (14 against 12); 1 at ff_cold (model bench, CI of commit 387aa25). The search's two finalists come from the 4e-3 contour, whose opening grows with the code while the noise grows too, so the best code at 1e-12 is not among them; zero-error probes at every code would pass the 100 us of training_time (training guide, Time) | `model` |
+| offset_coverage (own) | ≥ 0 | mV | 39.95 | 8.236 | 31.23 | 29.61 | 32.94 | met | `chainoffset` |
+| detector_training (own) | ≤ 0 | cases | 0 |  |  |  | 1 | pending: at ff_hot the model's training on the slope_5db detector (5 dB per decade, 16.3 dB at 8 GHz) ends in "no open eye at any code" in step 5; slope_10db and the lighter detector end done there, and all three at tt (model bench). The fast corner's codes already sit near the top of the CTLE's range on the specification's detector, and the 5 dB per decade tail needs more low-frequency boost still; the CTLE's range was not widened in this work | `model` |
+| slicer_trim_range_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 0 | mV |  | 11.25 | 13.91 |  |  | met | `slicer` |
+| slicer_trim_range_low_supply (own, at vdd=0.665) | ≥ 0 | mV |  |  |  |  | 18.1 | met | `slicer` |
 | la_gain_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 20 | dB |  | 26.59 | 22.53 |  |  | met | `la` |
-| la_swing_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 250 and ≤ 400 | mVppd |  | 335 | 276.9 |  |  | met | `la` |
-| la_swing_high_passives (own, at cfac=1.2 rfac=1.2) | ≥ 250 and ≤ 400 | mVppd |  |  |  |  | 345.2 | met | `la` |
+| la_swing_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 250 and ≤ 400 | mVppd |  | 333.9 | 273.1 |  |  | met | `la` |
+| la_swing_high_passives (own, at cfac=1.2 rfac=1.2) | ≥ 250 and ≤ 400 | mVppd |  |  |  |  | 340.1 | met | `la` |
 | flow_crossing_window (own) | ≤ 50 | ps | 0 |  |  |  |  | met | `flow` |
 <!-- end of results -->
 
 The `wireload` rows come from the same lane with every wire load doubled, measured, fitted and trained again on
 those loads, on 127 bits of PRBS7 at each corner. `make wireload` sets every margin of the lane and its blocks at one
-and two times the wire load side by side in `doc/wireload.md`: the lane keeps its rows, but at ss_hot the slicer's
-1 mV resolution grows to 54.2 ps against the 45 ps that its row holds at one times the load, and the retime flop's
-setup margin falls with it to 8.8 ps; both stand in the pending list. The `offset` rows come from 32 slicers in one
+and two times the wire load side by side in `doc/wireload.md`. That document was written before the slicer was
+resized (output equaliser 3 fins, latch NMOS 12 and PMOS 4, input and trim pairs 16) and has not been run again
+since. With every wire load doubled, the resized slicer resolves 1 mV in 37.4 ps at ss_hot and 37.6 ps at ss_cold
+(54.2 and 41.3 before) against the 45 ps of `slicer_resolution`, the retime flop keeps 20.3 ps of setup margin at
+ss_hot and 21.1 ps at ss_cold (8.8 and 13.5 before), and the demux bench gives a timing figure at ff_hot (setup
+37.3 ps, hold 37.1 ps), from single `slicer` and `demux` bench runs at two times the load. The demux bench now starts
+its slicers' trim ladders from their operating point, which had left the untrimmed threshold more than 1 mV off. The `offset` rows come from 32 slicers in one
 deck, each with every device's threshold drawn for its seed (sigma 25 mV / sqrt(fins)), each trimmed at zero input
 by the same search that the logic's offset calibration runs: the worst slicer sits 46 to 50 mV off before trim and
 1.5 to 2.5 mV after, read to 1 mV steps at a 2 ps time step.
@@ -180,11 +188,11 @@ The plan's block budgets that no row holds, against the schematic:
 
 | block | budget | design |
 |---|---|---|
-| TIA | at least 8 GHz at ss | 9.4 GHz at ss_cold and 8.2 GHz at ss_hot at a 150 uA mean, but 7.5 GHz at ss_hot at a 300 uA mean (pending) |
-| TIA | input noise to 12 GHz, reported | one half 1.52 to 2.39 uArms, the pair 2.28 to 3.43 uArms over the corners, against the stretch row's 1.5 |
-| TIA | at most 1.0 mW a half | 0.88 to 0.98 mW at ss and tt, 1.07 to 1.12 mW at ff (pending) |
+| TIA | at least 5.5 GHz at ss at a 300 uA mean (8 GHz before the front end for margin) | 5.97 GHz at ss_hot and 6.71 GHz at ss_cold at a 300 uA mean, 7.0 GHz at ss_hot at 150 uA; the band that counts is the chain's, which the CTLE shapes |
+| TIA | input noise to 12 GHz, reported | half A 1.67 to 2.28 uArms at tt, ss_hot and ff_hot, against the stretch row's 1.5; half B's reaches CTLE1 through a 32 MHz low-pass |
+| TIA | at most 1.2 mW a half at ff (1.0 mW before; its current sets the chain's largest noise share) | 0.90 to 0.97 mW at ss and tt, 1.11 mW at ff_hot |
 | offsets that the mean DAC at the pad cancels | within 25 uA sigma | the TIA's own, 5.6 to 9.4 uA sigma; the stages after CTLE1 (137 to 208 uA sigma at the pad at CTLE code 15) are cancelled at the LA's input, with the margins of `offset_coverage` |
-| CTLE | at least +10 dB at 8 GHz at ss | met at the locked corners; 9.55 dB at ss_hot with low passives (pending) |
+| CTLE | at least +10 dB at 8 GHz at ss | met at the locked corners; 11.1 dB at ss_hot and 14.8 dB at ss_cold with every resistor and capacitor 20 % low (`benches/crossed.py --benches ctle`) |
 
 The TIA figures come from the `tia` bench, which no row uses, so `signoff run` does not run it; run it with
 `signoff sim signoff/kauri.toml tia --corner CORNER`. The model takes the TIA's measured response at both means and
@@ -192,32 +200,54 @@ its measured noise. The chain's offsets come from the `chainoffset` bench.
 
 `make bound` puts an ideal, noiseless linear equaliser behind the detector and the measured TIA pair and finds the
 best Q at the LA's input at 200 uApp with 1 ps rms of jitter, from the model bench's block data, into
-`doc/bound.md`. On CI's run of 2026-12-21 (schematic) it reaches Q 6.81 at ss_hot and 7.95 to 9.49 elsewhere,
-against Q 7.03 for BER 1e-12, so at ss_hot the TIA's input noise must fall by a factor of at least 1.03.
+`doc/bound.md`. On the first front end (CI of 2026-12-21) it reached Q 6.81 at ss_hot; on the front end for margin
+(CI of 2026-12-22, commit 4b49941, both TIA halves' noise counted) it reaches Q 7.33 at ss_hot and 8.98 to 10.78
+elsewhere, above Q 7.03 for BER 1e-12 at every corner, so the TIA alone no longer bars the row.
 
 ### Lane model
 
-The model bench fits the bit-by-bit model to the block benches at each corner and trains the logic on it. Its
-figures below come from that model in CI's run of 2026-12-21, not from transistors; its BER is an estimate from the statistical eye with the
-noise named and 1 ps rms of clock jitter, not a count of errors.
+The model bench fits the bit-by-bit model to the block benches at each corner and trains the logic on it. The
+model's noise is the whole chain's: a `.noise` of the corner's front end (TIA pair with the mean DAC, bias, CTLE with
+its autozero switch, LA with its offset DAC, both slicers as the load), from the pad to the LA's input, at CTLE codes
+0, 5, 10 and 15 over 1 MHz to 56 GHz. Between those codes the noise of the stages ahead of the CTLE is carried
+through each code's measured CTLE response and the rest is interpolated in power. The BER estimate takes that noise,
+and the training's model lane draws noise with the same rms at the LA's input. The figures below come from that
+model in CI's run of 2026-12-22 at commit 4b49941, not from transistors; each BER is an estimate from the
+statistical eye at the LA's input with the noise named and 1 ps rms of clock jitter, not a count of errors. A share
+of the noise is that stage's own rms at the LA's input; the shares add in power to the total.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| training time | us | 45.1 | 48.31 | 45.93 | 40.71 | 38.11 |
-| trained CTLE code | | 6 | 8 | 9 | 8 | 8 |
-| trained mean DAC code | | 158 | 169 | 164 | 155 | 153 |
-| trained offset DAC code | | 4 | 5 | 3 | 3 | 3 |
-| trained trims E and O | | 0, 0 | 0, 0 | 9, 6 | 3, 8 | 11, 9 |
-| trained delay code | | 42 | 42 | 26 | 36 | 25 |
-| eye height at the slicer inputs, no noise | mVppd | 327.8 | 300.8 | 317.9 | 343.5 | 177.6 |
-| flatness from the pad to the LA, 0.1 to 8 GHz | dB | 2.11 | 1.17 | 1.59 | 2.03 | 2.74 |
-| TIA pair's input noise, as the model measures it | uArms | 2.58 | 2.75 | 3.44 | 2.22 | 2.69 |
-| BER estimate at 100 uApp, 1.5 uArms white to 12 GHz | log10 | -5.2 | -7.7 | -8.9 | -4.6 | -3.5 |
-| BER estimate at 100 uApp, the TIA's measured noise | log10 | -3.0 | -3.6 | -3.1 | -2.8 | -2.2 |
+| training time | us | 57.5 | 52.7 | 50.4 | 48.5 | 37.3 |
+| trained CTLE code |  | 14 | 14 | 13 | 13 | 5 |
+| best CTLE code at 1e-12 (model) |  | 9 | 11 | 11 | 12 | 12 |
+| trained mean DAC code |  | 174 | 183 | 171 | 164 | 164 |
+| trained offset DAC code |  | 6 | 6 | 6 | 4 | 8 |
+| trained delay code |  | 11 | 15 | 31 | 37 | 28 |
+| BER estimate at 200 uApp, whole chain's noise | -log10 | 9.7 | 13.4 | 8.5 | 5.7 | 3.8 |
+| swing that reaches 1e-12 | uApp | 230.1 | 183.4 | 257.7 | inf | inf |
+| flatness from the pad to the LA's input, 0.1 to 8 GHz, peak to peak | dB | 5.18 | 5.17 | 6.45 | 6.51 | 5.67 |
+| whole chain's noise at the LA's input, trained code | mV rms | 4.66 | 5.08 | 3.80 | 4.69 | 2.91 |
+|   share of TIA half A | mV rms | 3.91 | 4.34 | 2.95 | 3.96 | 2.00 |
+|   share of TIA half B | mV rms | 0.02 | 0.02 | 0.02 | 0.03 | 0.03 |
+|   share of mean DAC | mV rms | 0.02 | 0.02 | 0.02 | 0.02 | 0.03 |
+|   share of CTLE1 | mV rms | 1.91 | 2.06 | 1.68 | 1.89 | 1.27 |
+|   share of CTLE2 | mV rms | 0.96 | 1.00 | 0.97 | 0.95 | 0.93 |
+|   share of CTLE3 | mV rms | 0.94 | 0.94 | 0.99 | 0.92 | 0.98 |
+|   share of offset DAC | mV rms | 0.99 | 0.95 | 0.99 | 0.97 | 1.02 |
+|   share of LA | mV rms | 0.06 | 0.05 | 0.06 | 0.05 | 0.06 |
+|   share of bias | mV rms | 0.02 | 0.03 | 0.02 | 0.03 | 0.04 |
+|   share of autozero switch | mV rms | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+|   share of slicers | mV rms | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| BER estimate at 100 uApp, 1.5 uArms white to 12 GHz | -log10 | 5.9 | 7.5 | 6.6 | 4.1 | 4.3 |
+| BER estimate at 100 uApp, whole chain's noise | -log10 | 3.6 | 5.3 | 3.6 | 2.3 | 2.1 |
+| trainings on other detectors that ended done |  | 3 | - | - | - | 2 |
 
-The BER estimates miss the stretch row's 1e-12 by far. The CTLE code that training keeps maximises the eye's 4e-3
-contour at 200 uApp; at 100 uApp the statistical eye at the slicers is small against the noise, most at ff_hot,
-where the LA's input sees an eye of about 12 mV at 200 uApp.
+At 200 uApp the estimate reaches 1e-12 only at ss_cold. The fast corners lose it to the noise above 12 GHz, where
+the chain's band reaches 12 to 14 GHz and no band limit holds both process extremes, and to the kept CTLE code, which
+lies up to 7 codes from the model's best; `ber_at_200uapp`, `ctle_code_distance` and `detector_training`
+stand in the pending list with their attempts. TIA half A is the largest share everywhere, as the bound analysis
+(`doc/bound.md`) expects; half B and the mean DAC reach CTLE1 through a 32 MHz low-pass and add almost nothing.
 
 ## Planted faults
 
@@ -274,6 +304,8 @@ and reason, and SIGNOFF FAIL means a row fails that is not listed there.
 | `doc/flow.md` | the logic's OpenROAD flow, its constraints and its results |
 | `doc/scan.md` | the two-dimensional margin scan at tt against the model's BER estimate |
 | `doc/training.rst` | the training sequence, its rules, its worst-case time, the margin scan and the logic's tests |
+| `doc/front_end.md` | the front end for margin: its design, its block budgets with their reasons, and its figures |
+| `doc/bound.md` | the best Q that the detector and TIA pair allow behind an ideal equaliser, written by `make bound` |
 | `doc/design_review.rst` | the findings of the reviews, with their fixes and the runs that cover them |
 | `doc/crossed_corners.md` | each block's shortest bench at the crossed corners |
 | `doc/wireload.md` | how each margin moves with every wire load doubled, at every corner |

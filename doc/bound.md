@@ -9,37 +9,37 @@ You run `make bound`, which runs `benches/bound.py` on the model bench's block d
 
 Each candidate equaliser is named by its target, the whole response from the photocurrent to the LA's input. The signal then depends on the target alone, and the noise at the LA's input is the input noise density times the target over the detector's response, so the TIA's own response drops out. The families are a raised-cosine pulse swept over its Nyquist frequency and roll-off, Butterworth and Bessel responses of order 2 to 6 swept over their 3 dB frequency, and an integrator over half to one UI. For each target the statistical eye of the lane model counts the ISI of 16 cursors before and 48 after the main one, with Gaussian noise and jitter, at the best of 17 phases and 9 thresholds. Q is the Gaussian Q of that BER. The noise factor is the factor on the TIA's input noise density at which the best of the eight leading targets reaches Q 7.03, so a factor below one is how much the noise must fall.
 
-The measured noise stops at 12 GHz. Past it the density is held at its 12 GHz value up to 100 GHz, the end of the AC data. The density still rises there, so this is optimistic, and the lane model, which counts no noise past 12 GHz, is more optimistic still: the column "to 12 GHz" gives the best target's Q counted as the model counts it. The linear MMSE equaliser behind a matched filter, with the ISI taken as Gaussian and no jitter, is the check from above: no linear equaliser does better than its Q without jitter.
+The measured noise stops at 12 GHz. Past it the density is held at its 12 GHz value up to 100 GHz, the end of the AC data. The density still rises there, so this is optimistic, and counting no noise past 12 GHz is more optimistic still: the column "to 12 GHz" gives the best target's Q counted that way. The lane model takes the whole chain's noise over its whole band. The linear MMSE equaliser behind a matched filter, with the ISI taken as Gaussian and no jitter, is the check from above: no linear equaliser does better than its Q without jitter.
 
 ## Results
 
-The figures come from the model bench's block data of CI's run of 2026-12-21 at commit 9e73031, from the schematic. The noise and the main cursor are referred to the photocurrent (the target has unit gain at DC); multiply them by the TIA's transimpedance for volts at its output with an equaliser of unit DC gain.
+The figures come from the model bench's block data of CI's run of 2026-12-22 at commit 4b49941, the front end for margin, from the schematic. The noise and the main cursor are referred to the photocurrent (the target has unit gain at DC); multiply them by the TIA's transimpedance for volts at its output with an equaliser of unit DC gain.
 
 | corner | best Q | -log10 BER | target at the optimum | noise | main cursor | noise factor to Q 7.03 | MMSE Q, no jitter |
 |---|---|---|---|---|---|---|---|
-| tt | 8.55 | 17.2 | raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | 10.90 uA | 193.8 uA | 1.22 | 8.97 |
-| ss_cold | 8.32 | 16.3 | raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | 11.22 uA | 193.8 uA | 1.19 | 8.70 |
-| ss_hot | 6.81 | 11.3 | raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | 13.82 uA | 193.8 uA | 0.97 | 7.08 |
-| ff_cold | 9.49 | 20.9 | raised cosine, Nyquist 7.75 GHz, roll-off 0.7 | 9.88 uA | 193.8 uA | 1.36 | 10.00 |
-| ff_hot | 7.95 | 15.0 | raised cosine, Nyquist 7.75 GHz, roll-off 0.7 | 11.85 uA | 193.8 uA | 1.14 | 8.34 |
+| tt | 9.48 | 20.9 | raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | 9.79 uA | 193.8 uA | 1.36 | 9.97 |
+| ss_cold | 8.98 | 18.9 | raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | 10.36 uA | 193.8 uA | 1.29 | 9.42 |
+| ss_hot | 7.33 | 13.0 | raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | 12.79 uA | 193.8 uA | 1.04 | 7.65 |
+| ff_cold | 10.78 | 26.7 | raised cosine, Nyquist 7.75 GHz, roll-off 0.7 | 8.66 uA | 193.8 uA | 1.56 | 11.40 |
+| ff_hot | 9.06 | 19.2 | raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | 10.26 uA | 193.8 uA | 1.30 | 9.53 |
 
 | corner | mean | Q to 12 GHz | Q without jitter | TIA at 100 MHz | equaliser's peak over its DC gain | noise power below 2, 2 to 8, 8 to 12, above 12 GHz |
 |---|---|---|---|---|---|---|
-| tt | 150.1 uA | 8.55 | 8.66 | 282 ohm | 16.0 dB at 5.0 GHz | 4, 75, 21, 0 % |
-| ss_cold | 149.9 uA | 8.32 | 8.41 | 342 ohm | 16.3 dB at 5.6 GHz | 3, 74, 23, 0 % |
-| ss_hot | 150.5 uA | 6.81 | 6.84 | 337 ohm | 17.0 dB at 6.7 GHz | 3, 74, 24, 0 % |
-| ff_cold | 149.8 uA | 9.49 | 9.64 | 224 ohm | 15.6 dB at 4.6 GHz | 5, 71, 24, 0 % |
-| ff_hot | 150.2 uA | 7.95 | 8.04 | 220 ohm | 15.6 dB at 4.7 GHz | 4, 71, 25, 0 % |
+| tt | 150.2 uA | 9.48 | 9.65 | 419 ohm | 15.9 dB at 5.3 GHz | 3, 74, 22, 0 % |
+| ss_cold | 150.0 uA | 8.98 | 9.11 | 506 ohm | 17.0 dB at 7.1 GHz | 3, 73, 25, 0 % |
+| ss_hot | 149.5 uA | 7.33 | 7.38 | 500 ohm | 18.2 dB at 7.4 GHz | 2, 72, 26, 0 % |
+| ff_cold | 149.9 uA | 10.79 | 11.02 | 334 ohm | 15.4 dB at 4.5 GHz | 5, 71, 25, 0 % |
+| ff_hot | 150.3 uA | 9.06 | 9.21 | 330 ohm | 15.8 dB at 4.8 GHz | 4, 76, 20, 0 % |
 
 The best of each family at each corner:
 
 | corner | raised cosine | Butterworth | Bessel | integrator |
 |---|---|---|---|---|
-| tt | Q 8.55, raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | Q 8.03, Butterworth order 3, 8.0 GHz | Q 7.71, Bessel order 6, 6.5 GHz | Q 7.91, integrator over 1.00 UI |
-| ss_cold | Q 8.32, raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | Q 7.72, Butterworth order 3, 8.0 GHz | Q 7.43, Bessel order 6, 6.5 GHz | Q 7.50, integrator over 1.00 UI |
-| ss_hot | Q 6.81, raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | Q 6.33, Butterworth order 5, 8.0 GHz | Q 6.08, Bessel order 6, 6.0 GHz | Q 6.05, integrator over 1.00 UI |
-| ff_cold | Q 9.49, raised cosine, Nyquist 7.75 GHz, roll-off 0.7 | Q 9.04, Butterworth order 3, 8.0 GHz | Q 8.64, Bessel order 5, 7.0 GHz | Q 9.06, integrator over 1.00 UI |
-| ff_hot | Q 7.95, raised cosine, Nyquist 7.75 GHz, roll-off 0.7 | Q 7.57, Butterworth order 3, 8.0 GHz | Q 7.24, Bessel order 6, 6.5 GHz | Q 7.54, integrator over 1.00 UI |
+| tt | Q 9.48, raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | Q 8.79, Butterworth order 3, 8.0 GHz | Q 8.44, Bessel order 6, 6.5 GHz | Q 8.53, integrator over 1.00 UI |
+| ss_cold | Q 8.98, raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | Q 8.30, Butterworth order 5, 8.0 GHz | Q 7.93, Bessel order 6, 6.0 GHz | Q 7.86, integrator over 1.00 UI |
+| ss_hot | Q 7.33, raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | Q 6.80, Butterworth order 5, 8.0 GHz | Q 6.49, Bessel order 6, 6.0 GHz | Q 6.34, integrator over 1.00 UI |
+| ff_cold | Q 10.78, raised cosine, Nyquist 7.75 GHz, roll-off 0.7 | Q 10.19, Butterworth order 3, 8.0 GHz | Q 9.76, Bessel order 6, 6.5 GHz | Q 10.11, integrator over 1.00 UI |
+| ff_hot | Q 9.06, raised cosine, Nyquist 7.75 GHz, roll-off 0.6 | Q 8.54, Butterworth order 3, 8.0 GHz | Q 8.17, Bessel order 6, 6.5 GHz | Q 8.42, integrator over 1.00 UI |
 
 ## What limits the bound
 
@@ -47,20 +47,20 @@ Each column below changes one thing in the TIA's input noise or the detector and
 
 | corner | today | white density | of it, the input resistors' | rising part at 8 GHz | half A alone (density / sqrt 2) | white power halved | rising power halved | no rise (density at its 1 GHz value) | flat detector |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8.55 | 14.0 pA/rtHz | 11.3 pA/rtHz | 23.4 pA/rtHz | 11.90 | 9.59 | 10.12 | 13.07 | 46.33 |
-| ss_cold | 8.32 | 12.4 pA/rtHz | 9.9 pA/rtHz | 26.4 pA/rtHz | 11.55 | 9.02 | 10.21 | 14.40 | 45.67 |
-| ss_hot | 6.81 | 14.1 pA/rtHz | 11.3 pA/rtHz | 33.7 pA/rtHz | 9.50 | 7.29 | 8.51 | 12.73 | 37.48 |
-| ff_cold | 9.49 | 14.9 pA/rtHz | 12.1 pA/rtHz | 17.8 pA/rtHz | 13.17 | 11.16 | 10.67 | 12.51 | 50.48 |
-| ff_hot | 7.95 | 17.1 pA/rtHz | 13.9 pA/rtHz | 22.6 pA/rtHz | 11.12 | 9.25 | 9.08 | 11.07 | 42.49 |
+| tt | 9.48 | 11.7 pA/rtHz | 9.4 pA/rtHz | 22.6 pA/rtHz | 13.09 | 10.45 | 11.52 | 14.95 | 51.60 |
+| ss_cold | 8.98 | 10.2 pA/rtHz | 8.2 pA/rtHz | 26.1 pA/rtHz | 12.40 | 9.57 | 11.40 | 16.32 | 49.49 |
+| ss_hot | 7.33 | 11.3 pA/rtHz | 9.4 pA/rtHz | 33.2 pA/rtHz | 10.23 | 7.73 | 9.54 | 14.50 | 40.51 |
+| ff_cold | 10.78 | 12.6 pA/rtHz | 10.0 pA/rtHz | 16.5 pA/rtHz | 14.83 | 12.48 | 12.29 | 14.42 | 57.61 |
+| ff_hot | 9.06 | 14.2 pA/rtHz | 11.5 pA/rtHz | 21.1 pA/rtHz | 12.60 | 10.37 | 10.56 | 12.86 | 48.56 |
 
 ## What it means for the TIA
 
-The bound falls short of Q 7.03 at ss_hot. The worst is ss_hot at Q 6.81, where the TIA's input noise density must fall by a factor of 1.03 for the best equaliser to reach BER 1e-12, and even the linear MMSE equaliser without jitter reaches only Q 7.08 there. That factor leaves nothing for the noise of the CTLE, the LA and the slicer, which the bound takes as noiseless, nor for a real CTLE's distance from the ideal target, so the TIA needs to fall further than it.
+The bound clears Q 7.03 at every corner. The worst is ss_hot at Q 7.33, where the TIA's input noise could grow by a factor of 1.04 before the best equaliser falls to BER 1e-12. The TIA as it stands therefore allows the goal, and the gap between the lane and the goal lies in the equaliser and the noise that the stages after the TIA add, which this bound leaves out.
 
-The linear MMSE equaliser reaches 1.04 times the best target's Q without jitter, so the families leave that much on the table at most, on the MMSE's Gaussian view of the ISI.
+The linear MMSE equaliser reaches 1.03 to 1.04 times the best target's Q without jitter, so the families leave that much on the table at most, on the MMSE's Gaussian view of the ISI.
 
-The detector limits most. Its response falls to 0.15 of its DC value by 8 GHz, so the equaliser lifts the TIA's input noise at high frequency by the inverse, and 95 to 97 % of the noise power at the optimum lies above 2 GHz. With a flat detector the same TIA would give Q 37.48 to 50.48.
+The detector limits most. Its response falls to 0.15 of its DC value by 8 GHz, so the equaliser lifts the TIA's input noise at high frequency by the inverse, and 95 to 98 % of the noise power at the optimum lies above 2 GHz. With a flat detector the same TIA would give Q 40.51 to 57.61.
 
-Of the changes to the TIA's noise, each with its lowest Q over the corners, the one that helps most comes first: no rise (density at its 1 GHz value) gives Q 11.07, half A alone (density / sqrt 2) gives Q 9.50, rising power halved gives Q 8.51, white power halved gives Q 7.29. Half A alone divides the pair's density by the square root of two, as for two halves of equal noise; it is what a half B filtered to DC would leave, since half B then only sets the reference level. No rise is no design, but it shows what the rising part costs.
+Of the changes to the TIA's noise, each with its lowest Q over the corners, the one that helps most comes first: no rise (density at its 1 GHz value) gives Q 12.86, half A alone (density / sqrt 2) gives Q 10.23, rising power halved gives Q 9.54, white power halved gives Q 7.73. Half A alone divides the pair's density by the square root of two, as for two halves of equal noise; it is what a half B filtered to DC would leave, since half B then only sets the reference level. No rise is no design, but it shows what the rising part costs.
 
-The white part of the input noise, 12.4 to 17.1 pA/rtHz, is mostly the thermal noise of Rf and Rlift on both halves' inputs, 9.9 to 13.9 pA/rtHz or 64 to 66 % of its power. A larger Rf lowers it as one over the square root of Rf, at the cost of the TIA's band, and filtering half B to DC removes half B's share of it and of the rest. The part that rises with frequency, 17.8 to 33.7 pA/rtHz at 8 GHz, is the input device's voltage noise across the input capacitance; a larger gm at the same capacitance lowers it. Either change spends power or band within the analog lane's energy cap of 0.5 pJ/bit at tt.
+The white part of the input noise, 10.2 to 14.2 pA/rtHz, is mostly the thermal noise of Rf and Rlift on both halves' inputs, 8.2 to 11.5 pA/rtHz or 64 to 69 % of its power. A larger Rf lowers it as one over the square root of Rf, at the cost of the TIA's band, and filtering half B to DC removes half B's share of it and of the rest. The part that rises with frequency, 16.5 to 33.2 pA/rtHz at 8 GHz, is the input device's voltage noise across the input capacitance; a larger gm at the same capacitance lowers it. Either change spends power or band within the analog lane's energy cap of 0.5 pJ/bit at tt.

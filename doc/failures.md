@@ -101,6 +101,14 @@ are -log10, with the noise integrated to 12 GHz and, in brackets, to 40 GHz.
   `cdeg`, and with CTLE1 and CTLE2's zeros lower and CTLE3's near 30 GHz its sampling instant lies 0.44 to 0.50 UI
   from its eye's centre, while its delay line reaches only about 3.4 ps. Fix: none yet; the test is marked as an
   expected failure and listed as pending.
+- **The kept CTLE code lies 2 to 7 codes from the model's best at 1e-12.** The search's two finalists are the widest
+  codes at the 4e-3 contour, whose opening grows with the code while the noise grows with it, so the best code at
+  1e-12 (9 at tt, 11 at ss, 12 at ff) is never probed for its zero-error edges. A first LA limiting fit with four
+  poles and one with six moved the kept code at ff_hot from 14 to 5, as the noisy windows fell otherwise. Next step:
+  finalists spread over the codes, or a zero-error probe at every code within the 100 us of training.
+- **Training on the 5 dB per decade detector at ff_hot finds no open code.** The specification's detector trains
+  at codes 12 to 15 at the fast corners, so the slower tail needs more low-frequency boost than code 15 gives. Next
+  step: a wider range for CTLE1's zero.
 
 ## Lane
 

@@ -53,69 +53,49 @@ The table gives each block budget that this design changes, the plan's budget be
 
 ## Figures
 
-The figures below come from a front-end deck of the schematic, not from a bench of the sign-off: the lane's front
-end as the model's block measurements build it (TIA pair, mean DAC, bias, CTLE, LA with its offset DAC, both
-slicers), balanced at a 150 µA mean, with AC from the photocurrent through the detector to the LA's input at each
-CTLE code and `.noise` at the LA's input at three or four codes near the best. The error rate is the statistical one
-of random data at 200 µApp: the pulse response from the AC, every cursor from 8 before to 200 after the main one,
-Gaussian noise of the `.noise` rms, 1 ps rms of clock jitter, at the best phase and threshold of the best code.
-The deck was run by hand on 2026-12-22 on this design. The model's own row
-`ber_at_200uapp`, with the whole chain's noise in the model, is the figure of record once that noise is in.
+The figures of record come from CI's run of 2026-12-22 at commit 4b49941 on the schematic: the model bench for the
+error rate and the noise (a model fitted to the block benches, with the whole chain's `.noise`), and the block and
+lane benches for the rest. The README's lane model table gives every stage's share at every corner.
 
-| corner | best code | -log10 BER, noise to 12 GHz | -log10 BER, noise to 40 GHz | noise to 12 / 40 GHz (mV rms) | main cursor (mV) | sum of other cursors (mV) | flatness 0.1 to 8 GHz (dB peak to peak) | band (GHz) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 10 | 17.7 | 13.4 | 3.18 / 3.77 | 68.6 | 23.7 | 1.9 | 10 |
-| ss_cold | 11 | 17.7 | 15.2 | 3.82 / 4.26 | 93.9 | 45.5 | 5.3 | 8.0 |
-| ss_hot | 11 | 9.7 | 8.3 | 2.95 / 3.33 | 58.6 | 36.7 | 7.8 | 7.1 |
-| ff_cold | 12 | 13.0 | 8.1 | 3.01 / 4.02 | 62.8 | 28.7 | 3.3 | 14.2 |
-| ff_hot | 13 | 10.7 | 7.1 | 2.69 / 3.48 | 46.5 | 19.1 | 2.7 | 12.6 |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| trained CTLE code | 14 | 14 | 13 | 13 | 5 |
+| best CTLE code at 1e-12 | 9 | 11 | 11 | 12 | 12 |
+| -log10 BER at 200 µApp | 9.7 | 13.4 | 8.5 | 5.7 | 3.8 |
+| swing that reaches 1e-12 (µApp) | 230.1 | 183.4 | 257.7 | over 300 | over 300 |
+| noise at the LA's input (mV rms) | 4.66 | 5.08 | 3.80 | 4.69 | 2.91 |
+| of it TIA half A (mV rms) | 3.91 | 4.34 | 2.95 | 3.96 | 2.00 |
+| of it CTLE1 (mV rms) | 1.91 | 2.06 | 1.68 | 1.89 | 1.27 |
+| flatness 0.1 to 8 GHz, peak to peak (dB) | 5.18 | 5.17 | 6.45 | 6.51 | 5.67 |
+| training time (µs) | 57.5 | 52.7 | 50.4 | 48.5 | 37.3 |
 
-The same deck on the first front end (commit 8c53712) gave 4.9 and 3.5 at tt (code 8, 3.13 and 4.13 mV of noise,
-a main cursor of 34.3 mV) and 1.8 and 1.4 at ff_hot (code 8, 2.42 and 3.53 mV, 20.2 mV). The band is the frequency
-where the response from the photocurrent falls 3 dB below its mean from 1 to 4 GHz, on a grid of 20 points a decade.
+| bench | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| `ctle` | peaking at code 0 (dB, at most 3) | - | 2.35 | 2.06 | - | - |
+| `ctle` | peaking at code 15 (dB, at least 15) | - | 22.9 | 20.8 | - | - |
+| `headroom` | least Vds less Vdsat (mV) | 50.9 | 14.7 | 18.9 | 42.4 | 40.1 |
+| `chainoffset` | offset coverage margin (mV) | 39.9 | 8.2 | 31.2 | 29.6 | 32.9 |
+| `lane` | errors in 127 bits | 0 | 0 | 0 | 0 | 0 |
+| `lane` | eye height (mVppd) | 324.8 | 308.5 | 311.6 | 347.7 | 258.5 |
+| `lane` | eye width (UI) | 0.78 | 0.73 | 0.80 | 0.87 | 0.78 |
+| `lane` | eye height at the LA's input (mVppd) | 60.5 | 79.9 | 44.1 | 43.1 | 18.8 |
+| `lane` | energy (pJ/bit) | 0.328 | 0.271 | 0.287 | 0.403 | 0.429 |
+| `lane` | model against lane, slicer inputs (%) | 2.7 | 5.2 | 4.1 | 1.0 | 12.6 |
+| `lane` | model against lane, LA's input (%) | 1.1 | 2.9 | 1.6 | 0.2 | 0.5 |
 
-The noise at the LA's input, to 12 GHz, by block at the best code, with the offset DAC at 2.4 times its first
-current (each device's total from `.noise`, added in quadrature within a block; the blocks add in quadrature to
-about 1.15 times the total):
-
-| block | tt, code 10 (mV) | ff_hot, code 13 (mV) |
-|---|---|---|
-| TIA half A | 3.05 | 2.50 |
-| CTLE1 | 1.42 | 1.27 |
-| offset DAC | 0.95 | 0.95 |
-| CTLE2 | 0.86 | 0.84 |
-| CTLE3 | 0.84 | 0.84 |
-| detector model's resistors | 0.31 | 0.22 |
-| TIA half B, mean DAC, LA | under 0.07 each | under 0.07 each |
-| total | 3.22 | 2.73 |
-
-The noise after the TIA now adds 0.46 of TIA half A's noise power at tt and 0.62 at ff_hot, against the plan's half.
-Half B and the mean DAC, 1.07 and 0.39 mV before, are gone behind the replica filter.
-
-The block benches on this design (schematic):
-
-| bench | corner | figure |
-|---|---|---|
-| `ctle` | ss_cold, ss_hot | `ctle_peaking_low` 2.53 and 2.18 dB (at most 3), `ctle_peaking_high` 20.6 and 18.5 dB (at least 15); at code 15, +16.0 and +12.1 dB at 8 GHz and -4.6 and -6.5 dB at DC (ss_cold with the offset DAC at 2.4 times its first current, a lighter load on CTLE3 than the final 2.8) |
-| `ctle` (`make crossed`, the 2.4 times DAC) | ss_hot, every resistor and capacitor 20 % low | +10.8 dB at 8 GHz at code 15 (9.55 before), 15.9 dB of peaking, 0.56 dB at code 0 |
-| `headroom` | all five | least Vds - Vdsat 14.7 mV at ss_cold, 18.9 at ss_hot, 50.9 at tt, 42.4 at ff_cold, 40.1 at ff_hot (`tia_ctle1_headroom` met) |
-| `tia` | tt, ss_hot, ff_hot | Zt 419, 500 and 330 Ω at 100 MHz; bandwidth 9.8, 7.0 and 11.8 GHz at a 150 µA mean; 0.97, 0.90 and 1.11 mW a half; half A's input noise to 12 GHz 1.67, 2.28 and 1.69 µA rms, the pair's 2.40, 3.27 and 2.45 |
-| `chainoffset` | all five | `offset_coverage` 9.4 mV at ss_cold, 31.6 at ss_hot, 40.4 at tt, 30.1 at ff_cold, 33.4 at ff_hot (25.7, 39.7, 29.6, 17.5 and 26.6 before); offset DAC reach ±157 to ±164, ±139, ±158 to ±172, ±160 to ±184 and ±129 to ±163 mV, mean step 1.26, 1.09, 1.29, 1.35 and 1.15 mV |
-| `lane` | tt | 0 errors in 127 bits, eye 326.4 mVppd and 0.78 UI, energy 0.327 pJ/bit (0.293 before), latency 2.13 ns, sampling offset -0.051 UI, eye centre 0.27 %, model agreement 2.9 %, trained CTLE code 12; 8.6 CPU-minutes |
-| `lane` | ss_hot | 0 errors in 127 bits, eye 310.6 mVppd and 0.80 UI, latency 2.18 ns, sampling offset -0.028 UI, eye centre 0.16 %, model agreement 3.8 %, trained CTLE code 11; 8.9 CPU-minutes |
-| `lane` | ff_hot | no figure: the lane deck found no operating point at the trained codes (CTLE 15, mean DAC 157, offset 4); the deck with the first design's blocks fails at those codes too (failure notes, Front end for margin) |
-| `la` (the 2.4 times DAC) | ss_cold, ss_hot, ff_hot, at the rows' passives | `la_gain_low_passives` 26.6, 22.5 and 24.7 dB; `la_swing_low_passives` 333.7, 273.9 and 327.8 mVppd; `la_swing_high_passives` 346.2, 314.5 and 342.3 mVppd |
-| `meandac` | tt | full scale 541.2 µA, LSB 1.08 µA, least step 1.03 µA |
-
+The `tia` bench, which no row uses, ran by hand on the front end before CTLE3 took the code (the TIA has not
+changed since): Zt 419, 500 and 330 Ω at 100 MHz at tt, ss_hot and ff_hot, a bandwidth of 9.8, 7.0 and 11.8 GHz at
+a 150 µA mean, 0.97, 0.90 and 1.11 mW a half, and half A's input noise to 12 GHz 1.67, 2.28 and 1.69 µA rms. With a
+300 µA mean it reaches 5.97 GHz at ss_hot and 6.71 GHz at ss_cold. The CTLE at ss_hot with every resistor and
+capacitor 20 % low (`benches/crossed.py --benches ctle`) gives +11.1 dB at 8 GHz at code 15 against the +10 dB budget.
 
 ## Not met
 
-- **The error rate at 200 µApp misses 1e-12 at ss_hot and ff_hot.** The deck above reads 9.7 at ss_hot and 10.7
-  at ff_hot with the noise to 12 GHz, and 7.1 to 8.3 at ss_hot, ff_cold and ff_hot with the noise to 40 GHz, against
-  12. At ss_hot the band is 7.1 GHz and the other cursors add to 63 % of the main one; at ff_hot the band is 12.6
-  GHz and TIA half A's noise is 2.5 of the 2.7 mV. tt and ss_cold reach 13.4 and 15.2 even with the noise to 40 GHz.
-  The next steps are a band limit that does not move with rfac × cfac, and a TIA whose bandwidth at ss does not
-  fall with its Rf (failure notes, Front end for margin).
+- **The error rate at 200 µApp misses 1e-12 at four corners.** The model bench reads 9.7 at tt, 13.4 at ss_cold, 8.5 at ss_hot, 5.7 at ff_cold, 3.8 at ff_hot against 12. The
+  fast corners' band reaches 12 to 14 GHz, and the noise above 12 GHz, which no band limit holds at both process
+  extremes, costs them most; training also keeps a code up to 7 from the model's best. The next steps are a
+  band limit that does not move with rfac × cfac, a TIA whose bandwidth at ss does not fall with its Rf, and a
+  ranking whose finalists are not chosen at the 4e-3 contour (failure notes, Front end for margin).
 - **The TIA's budgets.** With Rf at 450 Ω the TIA alone reaches 5.97 GHz at ss_hot and 6.71 GHz at ss_cold at a
   300 µA mean (the `tia` bench's deck with the photocurrent and the mean DAC at 300 µA, run by hand), under the plan's
   8 GHz, and takes 1.11 mW a half at ff_hot, over the plan's 1.0 mW. The Budgets table above gives both budgets
@@ -124,5 +104,24 @@ The block benches on this design (schematic):
   input. The DAC takes 2.8 times its first current, and its mean step is 1.09 to 1.35 mV against 0.95 to 1.16
   before, because CTLE3's load halved and the reach it needs grew with the DC swing at code 0. Its noise at the LA's
   input, 0.95 mV to 12 GHz at ff_hot at 2.4 times the current, is no lower than the 0.82 mV of the first design.
-- **Other detectors.** The code range holds the best code at 10 to 13 of 15 on the specification's detector. The
-  training cases on detectors of 5 and 10 dB per decade and on a lighter one are run by the logic's bench, not here.
+- **Other detectors.** The specification's detector trains at codes 12 to 15 of 15 at every corner, so the fast
+  corners sit at the top of the code range.
+
+## The lane on a lighter detector
+
+You can run the transistor lane on any detector of `tests/cases/detectors.json` with `benches/lane.py --detector
+NAME` in a signoff run folder: the model trains on that detector's response and the lane deck carries the same
+ladder. On the `lighter` detector (8 dB at 8 GHz, half the specification's loss) at tt, in a run of this design on
+2026-12-22 (schematic, 127 bits of PRBS7, 9.4 CPU-minutes), the logic trained to done in 60.8 µs and kept CTLE code
+4, and the lane carried the data.
+
+| figure | lighter detector, tt |
+|---|---|
+| errors in 127 bits | 0 |
+| eye height at the slicer inputs | 321.9 mVppd |
+| eye width | 0.81 UI |
+| eye height at the LA's input | 74.0 mVppd |
+| sampling offset | -0.049 UI |
+| model against the lane, slicer inputs and LA's input | 2.0 % and 1.3 % |
+| energy | 0.334 pJ/bit |
+| trained codes | mean DAC 174, offset 10, CTLE 4, delay 41, trims 0 and 0 |
