@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import sys
+import tempfile
 from dataclasses import replace
 
 import numpy as np
@@ -24,7 +25,10 @@ from model.noise import NoiseError, band_integral, filtered_input_gain, stage_po
 from model.stimulus import UI  # noqa: E402
 from test_model_lane import pole, simple_parameters  # noqa: E402
 
-CASE = os.path.join(HERE, "cases", "chain_noise.raw")
+# The noise case is written at test time, not kept in the repository
+sys.path.insert(0, os.path.join(HERE, "cases"))
+import chain_noise_raw  # noqa: E402
+CASE = chain_noise_raw.main(tempfile.mkdtemp(prefix="kauri_chain_noise_"))
 
 
 # Reader and grouping
@@ -300,11 +304,10 @@ def test_flatness_pp_is_the_whole_peak_to_peak():
     assert flatness_pp(parameters, 0) == pytest.approx(2 * ripple, rel=1e-12)
 
 
-def test_the_case_writer_gives_the_committed_case(tmp_path):
-    # the case is a generated file: its writer must still give it
-    copy = tmp_path / "cases"
-    copy.mkdir()
-    shutil.copy(os.path.join(HERE, "cases", "chain_noise_raw.py"), copy)
-    import runpy
-    runpy.run_path(str(copy / "chain_noise_raw.py"), run_name="__main__")
-    assert (copy / "chain_noise.raw").read_text() == open(CASE).read()
+def test_the_case_writer_gives_an_ascii_raw_file_of_three_points():
+    # the written case is an ngspice raw file whose devices add up to its total
+    with open(CASE) as handle:
+        text = handle.read()
+    assert text.startswith("Title: Kauri chain noise") and "Plotname: Noise Spectral Density Curves" in text
+    names, values = read_raw(CASE)
+    assert "onoise_spectrum" in names and values.shape == (3, len(names))

@@ -27,7 +27,8 @@ FREQUENCY = [1e6, 1e9, 1e10]
 TRANSIMPEDANCE = [1000.0, 1000.0, 10.0]
 
 
-def main():
+def main(folder=HERE):
+    """Write chain_noise.raw into folder and return its path."""
     print("cases: writing chain_noise.raw")
     total = np.sqrt(sum(np.array(values) ** 2 for _, values, _ in DEVICES))
     names = [("frequency", "frequency grid=3"), ("inoise_spectrum", "current-density"),
@@ -48,8 +49,10 @@ def main():
     for point in range(len(FREQUENCY)):
         lines.append(f" {point}\t{columns[0][point]:.10e}")
         lines += [f"\t{column[point]:.10e}" for column in columns[1:]]
-    with open(os.path.join(HERE, "chain_noise.raw"), "w") as handle:
+    path = os.path.join(folder, "chain_noise.raw")
+    with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+    return path
 
 
 if __name__ == "__main__":

@@ -6,7 +6,6 @@ import json
 import math
 import os
 import shutil
-import subprocess
 import sys
 
 import pytest
@@ -19,6 +18,7 @@ import training  # noqa: E402
 from detectors import with_detector  # noqa: E402
 from model.parameters import Parameters  # noqa: E402
 from trained_lane import code_figures  # noqa: E402
+from test_logic_fault import apply as apply_patch  # noqa: E402
 
 PATCH = ROOT / "tests" / "faults" / "logic_ctle_keeps_lock.patch"
 LANE = ROOT / "tests" / "cases" / "model_tt_parameters.json"
@@ -29,15 +29,8 @@ LEAST_DISTANCE = 3
 
 
 def apply(folder, patch=PATCH):
-    """Copy rtl/ into folder and apply the patch there as signoff does, from the project's root with -p1."""
-    copy = folder / "rtl"
-    shutil.copytree(RTL, copy)
-    print(f"fault: applying {patch.name} to a copy of rtl/ in {folder}", file=sys.stderr)
-    if shutil.which("patch") is None:
-        pytest.fail("patch is not installed")
-    result = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)], cwd=folder,
-                            capture_output=True, text=True, timeout=60)
-    return copy, result.returncode, result.stdout + result.stderr
+    """Copy rtl/ into folder and apply the keep-lock patch there, as the time-out fault's test does."""
+    return apply_patch(folder, patch)
 
 
 def run_case(folder, rtl):
