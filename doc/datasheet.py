@@ -394,6 +394,12 @@ def wireload_part(path):
         raise DatasheetError(f"{path} has no wireload results")
     results = text.split(begin, 1)[1].split(end, 1)[0]
     run = " ".join(results.strip().split("\n\n", 1)[0].split())
+    if not run:
+        raise DatasheetError(f"{path} holds nothing between its wireload results markers")
+
+    # Take a section without corners as a statement that no run is recorded
+    if not re.search(r"^### ", results, re.MULTILINE):
+        return run, "", "", ""
     margins, order = {}, []
     corners = []
     for corner, body in re.findall(r"^### (\S+)\n(.*?)(?=^### |\Z)", results, re.MULTILINE | re.DOTALL):
@@ -551,9 +557,11 @@ def datasheet(report_folder, root=ROOT, output=OUTPUT, today=None):
         scan_part(root / "doc" / "scan.md", link) or "No margin scan has been recorded yet.",
         "## Wire load",
         "On ASAP7 nothing analog is drawn, so the lane's stand-in for layout is the same lane with every wire load "
-        "doubled. Each cell gives a margin at one and at two times the wire load. " + wire_run,
-        wire_table,
+        "doubled. " + ("Each cell gives a margin at one and at two times the wire load. " if wire_table else "")
+        + wire_run,
     ]
+    if wire_table:
+        parts.append(wire_table)
     if wire_flagged:
         parts += ["Margins that moved by more than a quarter of their distance to the limit:", wire_flagged]
     if wire_misses:

@@ -32,7 +32,8 @@ Register map
    * - 0x04
      - CHECKER
      - read, write
-     - Bit 0 ``PRBS15`` (0 for PRBS7), bit 1 ``INVERT`` (the pattern arrives inverted).
+     - Bit 0 ``PRBS15`` (0 for PRBS7), bit 1 ``INVERT`` (the pattern arrives inverted). Training needs PRBS7 at
+       the input and this bit at 0; set it after training to check PRBS15.
    * - 0x08
      - STATUS
      - read, write 1 to clear bits 18:16

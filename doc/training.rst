@@ -32,8 +32,9 @@ Every measurement is a window of 16 words of settling and then 128 or 64 counted
 mean DAC, the trims and the CTLE code, the checks and the margin scan count 128 words. The ones searches of steps
 0, 1 and 1b, the lock attempts and the probes of the delay centrings count 64, which is enough: an error-free
 window of 64 words still holds more ones than zeros of PRBS7 among each slicer's 1024 bits (at least 513), and a
-delay edge needs only a few errors. Settling starts only once the delay line has reached its code. A window
-that asks for a new seed gets one midway through its settling.
+delay edge needs only a few errors. A 1024-bit window of PRBS15 can hold fewer ones than zeros, so training needs
+PRBS7 at the input and fails on PRBS15; select PRBS15 after training to check it. Settling starts only once the
+delay line has reached its code. A window that asks for a new seed gets one midway through its settling.
 
 From step 3 on, a window counts as open when each slicer holds at most 8 errors in a 128-word window, or 4 in a
 64-word one: the eye's contour at an error ratio of about 4e-3. Step 5 also finds error-free edges at its
@@ -155,6 +156,11 @@ k is at most the code. The logic moves its 6-bit code by one step per clk500 cyc
 or the registers ask for, so each step switches exactly one load of the line and no clock edge is cut short. A binary
 code that steps from 31 to 32 would switch loads all along the chain while a clock edge is in flight, and the edge
 could arrive up to 31 steps early.
+
+The trained delay code holds at the temperature and supply at which training ran. The clock reaches the slicers
+through the clock buffer and the delay line, whose inverter delays grow with heat and a low supply while the data
+path's delay barely moves, so the sampling instant walks through the eye when either moves after training. Train
+again after such a change.
 
 Rules for the training sequence
 -------------------------------
@@ -344,11 +350,11 @@ near edge and 6 for the far edge of the second eye; its walks come to at most 31
 windows at each of 16 codes (the start point and 5 probes for each edge) and then 2 probes inward of each edge of
 its 2 finalists.
 
-Each step times out a quarter above its own worst case, and the whole training at 50000 cycles (100 us). The
-status then names the step that was running, and every search is stopped. A time-out in a delay centring leaves the
-delay code where the centring had it, so the delay line stands still once training has ended. You can shorten one
-step's time-out with the ``TIMEOUT`` register (see the guide Registers), for example to see a time-out on a live
-lane.
+Each step times out a quarter above its own worst case, and the whole training at 50000 cycles (100 us). The status
+then names the step that was running, and every search is stopped. A time-out in a delay centring leaves the delay
+code where the centring had it, so the delay line stands still once training has ended (see Delay code for the
+temperature and supply that its code holds at). You can shorten one step's time-out with the ``TIMEOUT`` register
+(see the guide Registers), for example to see a time-out on a live lane.
 
 .. list-table::
    :header-rows: 1

@@ -254,3 +254,46 @@ def test_the_scan_section_takes_each_corner_without_its_plots(tmp_path):
     doc.write_text("# Margin scan\n")
     with pytest.raises(DatasheetError):
         datasheet.scan_part(doc, "plots")
+
+
+# Wire load
+
+WIRELOAD_BEGIN = "<!-- wireload results: written by benches/wireload.py -->"
+WIRELOAD_END = "<!-- end of wireload results -->"
+WIRELOAD_TABLE = ("| margin | figure | limit | 1× load | 2× load | moved | share of distance | flag |\n"
+                  "|---|---|---|---|---|---|---|---|\n")
+
+
+def write_wireload(path, results):
+    path.write_text(f"# Wire load\n\n## Results\n\n{WIRELOAD_BEGIN}\n\n{results}\n\n{WIRELOAD_END}\n")
+    return path
+
+
+def test_the_wire_load_table_puts_each_corner_beside_the_other(tmp_path):
+    doc = write_wireload(tmp_path / "wireload.md", (
+        "Runs on commit abc.\n\n### tt\n\n" + WIRELOAD_TABLE
+        + "| eye height | `lane.eye_height_mv` | ≥ 50 mVppd | 317.8 | 319.1 | +1.3 | -0.5 % |  |\n\n### ss_hot\n\n"
+        + WIRELOAD_TABLE + "| eye height | `lane.eye_height_mv` | ≥ 50 mVppd | 304 | 290 | -14 | +5.6 % |  |\n\n"
+        "### Misses and failures\n\n- `demux` at ff_hot: no figure"))
+    run, table, flagged, misses = datasheet.wireload_part(doc)
+    assert run == "Runs on commit abc."
+    assert "| eye height | `lane.eye_height_mv` | ≥ 50 mVppd | 317.8 / 319.1 | 304 / 290 |" in table
+    assert table.index("tt, 1×") < table.index("ss_hot, 1×")
+    assert (flagged, misses) == ("", "- `demux` at ff_hot: no figure")
+
+
+def test_a_wire_load_section_without_corners_is_given_as_its_statement(tmp_path):
+    doc = write_wireload(tmp_path / "wireload.md", "No run is recorded here.\nSee the results table.")
+    assert datasheet.wireload_part(doc) == ("No run is recorded here. See the results table.", "", "", "")
+
+
+def test_an_empty_or_garbled_wire_load_section_fails(tmp_path):
+    doc = write_wireload(tmp_path / "wireload.md", "")
+    with pytest.raises(DatasheetError, match="nothing"):
+        datasheet.wireload_part(doc)
+    write_wireload(doc, "Runs on commit abc.\n\n### tt\n\nthe table was lost")
+    with pytest.raises(DatasheetError, match="no wire-load table"):
+        datasheet.wireload_part(doc)
+    doc.write_text("# Wire load\n")
+    with pytest.raises(DatasheetError, match="no wireload results"):
+        datasheet.wireload_part(doc)

@@ -4,9 +4,11 @@ Kauri is a 16 Gb/s NRZ receiver slice for the electrical side of a short-reach 8
 pre-layout on ASAP7 low-threshold FinFETs at 0.7 V ±5 % and 0 to 85 °C. Detector photocurrent enters at the pad; a
 transimpedance amplifier, a three-stage CTLE with staggered zeros and a two-stage limiting amplifier drive two
 StrongARM slicers at half rate, and two TSPC 1:8 trees deliver a 16-bit word at 1 GHz to the logic, which builds the
-32-bit word at 500 MHz, checks PRBS7 and PRBS15, trains the codes and scans the eye. An 8-bit offset DAC at the
-LA's input, set while an autozero switch shorts CTLE2's inputs, cancels the offsets of every stage after CTLE1 at
-the CTLE code in use, so the mean DAC at the pad carries only the mean photocurrent and the TIA's own offset.
+32-bit word at 500 MHz, checks PRBS7 and PRBS15, trains the codes on PRBS7 (training fails on PRBS15) and scans
+the eye. The trained codes hold at the temperature and supply at which training ran, so train again after either
+moves. An 8-bit offset DAC at the LA's input, set while an autozero switch shorts CTLE2's inputs, cancels the
+offsets of every stage after CTLE1 at the CTLE code in use, so the mean DAC at the pad carries only the mean
+photocurrent and the TIA's own offset.
 
 The lane trains itself. Each lane run measures the blocks at its corner, fits the bit-by-bit model to them, trains
 the SystemVerilog logic against that model in cocotb, and then runs the transistor lane on exactly the codes that the
