@@ -58,19 +58,24 @@ lane-step: .venv/ready
 model-check: .venv/ready
 	$(PYTHON) -m model.run $(FOLDER)
 
-# Train the logic on the lane model at tt and draw its codes and window errors against time
+# Train the logic on the lane model at tt and draw its codes and window errors against time. `signoff sim` exits
+# non-zero on a missed row too, so a run that left its training result goes on; one that failed leaves none
 .PHONY: train
 train: .venv/ready
-	signoff sim $(CONFIG) model --corner tt --out build/train
+	rm -rf build/train
+	signoff sim $(CONFIG) model --corner tt --out build/train \
+		|| test -f build/train/spec/model/tt/training/training_result.json
 	$(PYTHON) benches/training.py --plot build/train/spec/model/tt/training/training_result.json doc/plots/training_tt.png
 
 # Train the logic on the lane model at a corner, run its margin scan through the registers, and draw the eye's
-# contour and bathtub beside the model's BER estimate into doc/plots and doc/scan.md
+# contour and bathtub beside the model's BER estimate into doc/plots and doc/scan.md, past missed rows as above
 SCAN_CORNER ?= tt
 SCAN_OUT ?= build/scan
 .PHONY: scan
 scan: .venv/ready
-	signoff sim $(CONFIG) model --corner $(SCAN_CORNER) --out $(SCAN_OUT)/$(SCAN_CORNER)
+	rm -rf $(SCAN_OUT)/$(SCAN_CORNER)
+	signoff sim $(CONFIG) model --corner $(SCAN_CORNER) --out $(SCAN_OUT)/$(SCAN_CORNER) \
+		|| test -f $(SCAN_OUT)/$(SCAN_CORNER)/spec/model/$(SCAN_CORNER)/training/training_result.json
 	$(PYTHON) benches/scan.py $(SCAN_OUT)/$(SCAN_CORNER)/spec/model/$(SCAN_CORNER) --corner $(SCAN_CORNER)
 
 # Write doc/datasheet.md from a sign-off run's folder, by default the last `signoff run`, which runs first if it
