@@ -437,6 +437,10 @@ def scan_part(path, link):
         raise DatasheetError(f"{path} has no scan results markers")
     results = text.split(begin, 1)[1].split(end, 1)[0]
     sections = re.findall(r"^### (\S+)\n(.*?)(?=^### |\Z)", results, re.MULTILINE | re.DOTALL)
+
+    # Take a section without corners as a statement that no scan is recorded
+    if not sections:
+        return " ".join(results.split())
     parts = []
     for corner, body in sections:
         body = "\n".join(line for line in body.strip().splitlines() if not line.startswith("!["))

@@ -251,6 +251,11 @@ def test_the_scan_section_takes_each_corner_without_its_plots(tmp_path):
     doc.write_text("# Margin scan\n\n<!-- scan results: written by benches/scan.py -->\n\n### tt\n\nRun at tt.\n\n"
                    "![Margin scan at tt](plots/scan_contour_tt.png)\n\n<!-- end of scan results -->\n")
     assert datasheet.scan_part(doc, "plots") == "### Margin scan at tt\n\nRun at tt."
+    doc.write_text("# Margin scan\n\n<!-- scan results: written by benches/scan.py -->\n\nNo scan is\nrecorded.\n\n"
+                   "<!-- end of scan results -->\n")
+    assert datasheet.scan_part(doc, "plots") == "No scan is recorded."
+    doc.write_text("# Margin scan\n\n<!-- scan results: written by benches/scan.py -->\n<!-- end of scan results -->\n")
+    assert datasheet.scan_part(doc, "plots") == ""
     doc.write_text("# Margin scan\n")
     with pytest.raises(DatasheetError):
         datasheet.scan_part(doc, "plots")

@@ -50,28 +50,8 @@ Every figure in it comes from the lane model fitted to the schematic's block ben
 
 <!-- scan results: written by benches/scan.py -->
 
-### tt
-
-`make scan SCAN_CORNER=tt` ran on 2026-12-21 22:28 UTC at commit 9e73031. The model bench measured the blocks at tt and fitted the model, and the logic trained on it in 45.1 us to CTLE code 6, delay code 42 and trims 0 and 0, at 200 uApp on a 150 uA mean. The scan then ended done after about 159 us of clk500 time, in windows of 128 words (2048 bits a slicer), and the lane received 205526 d16 words in all, training included. The run took 2.0 CPU-minutes, 1.1 in the model bench and 1.0 in the scan's own training, scan, estimate and check, which took 1.1 minutes of wall time.
-
-| figure | unit | slicer E | slicer O |
-|---|---|---|---|
-| eye width at the trained trim, scan | ps | 37.8 | 37.7 |
-| eye height at the trained delay code, scan | mV | 254.0 | 265.5 |
-| centre of that height less the trained threshold, scan | mV | -7.7 | -13.5 |
-| errors at the trained codes, scan | bits of 2048 | 0 | 0 |
-| widest eye at the trained trim, estimate at 1e-12 / 1e-6 / 1e-3 | ps | 0.0 / 0.0 / 37.8 | 0.0 / 0.0 / 37.7 |
-| tallest eye at the trained delay code, estimate at 1e-12 / 1e-6 / 1e-3 | mV | 0.0 / 80.8 / 273.2 | 0.0 / 80.8 / 273.2 |
-| BER estimate at the trained codes | log10 | -5.8 | -5.8 |
-| lowest BER estimate at any delay code and trim | log10 | -7.2 | -7.2 |
-| error ratio of the model's own words at the scan's upper trim edge | | 5.5e-04 | 9.8e-04 |
-| BER estimate there | log10 | -2.4 | -2.2 |
-| error ratio of the model's own words at the scan's lower trim edge | | 4.3e-04 | 1.8e-04 |
-| BER estimate there | log10 | -4.9 | -5.0 |
-
-The estimate assumes the TIA's measured noise of 2.58 uArms white to 12 GHz, 1.95 mV rms at the slicer and 1 ps rms of clock jitter, as the bit-by-bit model that the logic scanned does. The error ratios at the edges count the bit-by-bit model's own words at the trained delay code over 8 windows (16384 bits a slicer) after 16 of settling. One step of the trim is 1.924 mV and one step of the delay line 1.891 ps on average, both from the model's fit at tt.
-
-![Margin scan at tt](plots/scan_contour_tt.png)
-![Bathtub at zero offset at tt](plots/scan_bathtub_tt.png)
+No scan of the front end that ships is recorded here. `benches/scan.py` still draws its estimate with the TIA's
+noise alone, white to 12 GHz, while the lane model now draws the whole chain's noise, so the estimate would not be
+that of the model that the logic scans.
 
 <!-- end of scan results -->
