@@ -514,6 +514,7 @@ def datasheet(report_folder, root=ROOT, output=OUTPUT, today=None):
     wire_run, wire_table, wire_flagged, wire_misses = wireload_part(root / "doc" / "wireload.md")
     pending = pending_rows(root / "signoff" / "pending")
     link = os.path.relpath(root / "doc" / "plots", Path(output).resolve().parent)
+    scan = scan_part(root / "doc" / "scan.md", link)
 
     parts = [
         "# Kauri receiver slice",
@@ -557,8 +558,9 @@ def datasheet(report_folder, root=ROOT, output=OUTPUT, today=None):
         checks_table(report["checks"]),
         "## Margin scan",
         "The logic's margin scan runs against the lane model, so its figures come from the model, not from the "
-        "transistor lane. Each corner's run below is the last that `make scan` recorded in the guide Margin scan.",
-        scan_part(root / "doc" / "scan.md", link) or "No margin scan has been recorded yet.",
+        "transistor lane." + (" Each corner's run below is the last that `make scan` recorded in the guide Margin "
+                              "scan." if scan.startswith("### ") else ""),
+        scan or "No margin scan has been recorded yet.",
         "## Wire load",
         "On ASAP7 nothing analog is drawn, so the lane's stand-in for layout is the same lane with every wire load "
         "doubled. " + ("Each cell gives a margin at one and at two times the wire load. " if wire_table else "")

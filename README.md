@@ -85,7 +85,7 @@ The registers are in `doc/registers.rst` and the training sequence, its rules an
 ## Results
 
 Every figure in the table below comes from `signoff run signoff/kauri.toml` (the second half of `make test`) in CI
-on 2026-12-22 at commit 4b49941, which ended SIGNOFF FAIL on one planted fault alone (see the pending list). The analog rows come from the schematic. `training_time` and `ber_at_100uapp` come
+on 2026-12-22 at commit 5d19e19, which ended SIGNOFF OPEN. The analog rows come from the schematic. `training_time` and `ber_at_100uapp` come
 from the lane model fitted to the schematic's block benches in the same run, the `logic_*` rows from the logic's
 cocotb bench in Icarus, and the `flow_*` rows from the OpenROAD flow's own reports on the routed logic. The lane
 runs on the codes that the logic trained on that model at each corner. A blank cell is a corner the row does not
@@ -124,7 +124,7 @@ error count shows that the lane carries data, not a low error rate.
 | offset_seeds | ≥ 32 | seeds | 32 | 32 | 32 | 32 | 32 | met | `offset` |
 | training_time | ≤ 100 | us | 57.49 | 52.66 | 50.37 | 48.54 | 37.27 | met | `model` |
 | ber_at_100uapp | ≥ 12 | -log10(BER) | 5.866 | 7.496 | 6.56 | 4.099 | 4.287 | reported (stretch) | `model` |
-| logic_failures | ≤ 0 | tests | 2 |  |  |  |  | pending: 2 of 32 logic bench cases fail on the front end for margin, both listed misses: the kept CTLE code lies 3 from the model's best at 1e-12 at phase 0 (as ctle_code_distance), and a mean photocurrent of 641 uA, past the mean DAC's 541 uA, ends "mean DAC at a rail" in step 3, not step 1, because step 1's coarse search crossed at mean DAC code 486. Both passed on the first front end with the first search, where the kept-code case did not exist; the lighter detector's case in tests/logic/test_logic_keep_lock_fault.py keeps code 6 against the best 4 and is marked as an expected failure | `logic` |
+| logic_failures | ≤ 0 | tests | 2 |  |  |  |  | pending: 2 of 32 logic bench cases fail on the front end for margin, both listed misses: the kept CTLE code 14 lies 5 from the model's best at 1e-12, code 9, at phase 0 (as ctle_code_distance), and a mean photocurrent of 641 uA, past the mean DAC's 541 uA, ends "mean DAC at a rail" in step 3, not step 1, because step 1's coarse search crossed at mean DAC code 486. Both passed on the first front end with the first search, where the kept-code case did not exist; the lighter detector's case in tests/logic/test_logic_keep_lock_fault.py keeps code 6 against the best 4 and is marked as an expected failure | `logic` |
 | logic_tests | ≥ 10 | tests | 32 |  |  |  |  | met | `logic` |
 | logic_reset_unknowns | ≤ 0 | outputs | 0 |  |  |  |  | met | `logic` |
 | flow_setup_slack | ≥ 0 | ns | 0.2485 |  |  |  |  | met | `flow` |
@@ -149,8 +149,8 @@ error count shows that the lane carries data, not a low error rate.
 | lane_sampling_offset (own) | ≥ -0.1 and ≤ 0.1 | UI | -0.04312 | -0.01335 | -0.02706 | -0.04463 | -0.008706 | met | `lane` |
 | lane_eye_centre (own) | ≥ -10 and ≤ 10 | % | 0.5057 | 0.577 | 0.4383 | 0.01214 | -2.873 | met | `lane` |
 | model_agreement_la_input (own) | ≥ -20 and ≤ 20 | % | 1.063 | 2.911 | 1.567 | 0.2105 | 0.5321 | met | `lane` |
-| ber_at_200uapp (own) | ≥ 12 | -log10(BER) | 9.684 | 13.41 | 8.475 | 5.732 | 3.782 | pending: the model's BER estimate at 200 uApp on the trained codes, with the whole chain's noise from its .noise and 1 ps rms jitter, misses 1e-12 at four corners: -log10 BER 10.9 at tt, 8.2 at ss_hot, 5.7 at ff_cold and 5.6 at ff_hot, and meets it at ss_cold with 13.4 (model bench, schematic blocks, CI of commit 387aa25); the swing that reaches 1e-12 is 213.5 uApp at tt, 183.4 at ss_cold and 275.4 at ss_hot, and more than 300 at ff, against 2.3 to 5.2 before the redesign. The fast corners lose it to noise above 12 GHz, which no band limit holds: the chain's band is 12 to 14 GHz there. Three attempts (failure notes, Front end for margin): the redesign (TIA Rf 450 ohm, CTLE at twice the width, half B filtered), a band-limit capacitor at CTLE3 (dropped: the pole moves 2.25 times with rfac x cfac), CTLE3 on the code with lower zeros in CTLE1 and CTLE2. The bound behind an ideal equaliser is Q 6.81 at ss_hot with both TIA halves' noise and Q 9.5 with half A's alone (bound analysis) | `model` |
-| ctle_code_distance (own) | ≤ 1 | codes | 5 | 3 | 2 | 1 | 7 | pending: the CTLE search keeps a code 3 from the model's best at 1e-12 at tt (12 against 9), 3 at ss_cold (14 against 11), 4 at ss_hot (15 against 11) and 2 at ff_hot (14 against 12); 1 at ff_cold (model bench, CI of commit 387aa25). The search's two finalists come from the 4e-3 contour, whose opening grows with the code while the noise grows too, so the best code at 1e-12 is not among them; zero-error probes at every code would pass the 100 us of training_time (training guide, Time) | `model` |
+| ber_at_200uapp (own) | ≥ 12 | -log10(BER) | 9.684 | 13.41 | 8.475 | 5.732 | 3.782 | pending: the model's BER estimate at 200 uApp on the trained codes, with the whole chain's noise from its .noise and 1 ps rms jitter, misses 1e-12 at four corners: -log10 BER 9.7 at tt, 8.5 at ss_hot, 5.7 at ff_cold and 3.8 at ff_hot, and meets it at ss_cold with 13.4 (model bench, schematic blocks, CI of commit 4b49941); the swing that reaches 1e-12 is 230.1 uApp at tt, 183.4 at ss_cold and 257.7 at ss_hot, and more than 300 at ff, against 2.3 to 5.2 before the redesign. The fast corners lose it to noise above 12 GHz, which no band limit holds: the chain's band is 12 to 14 GHz there. Three attempts (failure notes, Front end for margin): the redesign (TIA Rf 450 ohm, CTLE at twice the width, half B filtered), a band-limit capacitor at CTLE3 (dropped: the pole moves 2.25 times with rfac x cfac), CTLE3 on the code with lower zeros in CTLE1 and CTLE2. The bound behind an ideal equaliser is Q 6.81 at ss_hot with both TIA halves' noise and Q 9.5 with half A's alone (bound analysis) | `model` |
+| ctle_code_distance (own) | ≤ 1 | codes | 5 | 3 | 2 | 1 | 7 | pending: the CTLE search keeps a code 5 from the model's best at 1e-12 at tt (14 against 9), 3 at ss_cold (14 against 11), 2 at ss_hot (13 against 11) and 7 at ff_hot (5 against 12); 1 at ff_cold (model bench, CI of commit 4b49941). The search's two finalists come from the 4e-3 contour, whose opening grows with the code while the noise grows too, so the best code at 1e-12 is not among them; zero-error probes at every code would pass the 100 us of training_time (training guide, Time) | `model` |
 | offset_coverage (own) | ≥ 0 | mV | 39.95 | 8.236 | 31.23 | 29.61 | 32.94 | met | `chainoffset` |
 | detector_training (own) | ≤ 0 | cases | 0 |  |  |  | 1 | pending: at ff_hot the model's training on the slope_5db detector (5 dB per decade, 16.3 dB at 8 GHz) ends in "no open eye at any code" in step 5; slope_10db and the lighter detector end done there, and all three at tt (model bench). The fast corner's codes already sit near the top of the CTLE's range on the specification's detector, and the 5 dB per decade tail needs more low-frequency boost still; the CTLE's range was not widened in this work | `model` |
 | slicer_trim_range_low_passives (own, at cfac=0.8 rfac=0.8) | ≥ 0 | mV |  | 11.25 | 13.91 |  |  | met | `slicer` |

@@ -1,10 +1,10 @@
 # Kauri receiver slice
 
-This datasheet is written by `doc/datasheet.py` (`make datasheet`) from the sign-off run in `/tmp/kauri-ci/build/signoff/kauri`, made at commit 9e73031, every input file as committed. Its `report.json` was written on 2026-12-21 at 23:17 UTC by signoff 1.6c, and the run's verdict is SIGNOFF OPEN. Ports, registers, the training sequence, the wire-load margins, the design review and the open items are taken from the project's own sources and guides as they stood when the datasheet was written on 2026-12-22.
+This datasheet is written by `doc/datasheet.py` (`make datasheet`) from the sign-off run in `/tmp/kauri-ci/build/signoff/kauri`, made at commit 5d19e19, every input file as committed. Its `report.json` was written on 2026-12-22 at 21:32 UTC by signoff 1.6c, and the run's verdict is SIGNOFF OPEN. Ports, registers, the training sequence, the wire-load margins, the design review and the open items are taken from the project's own sources and guides as they stood when the datasheet was written on 2026-12-22.
 
 ## The IP
 
-Kauri is a 16 Gb/s NRZ receiver slice for the electrical side of a short-reach 850 nm optical module, designed pre-layout on ASAP7 low-threshold FinFETs at 0.7 V ±5 % and 0 to 85 °C. Detector photocurrent enters at the pad; a transimpedance amplifier, a three-stage CTLE with staggered zeros and a two-stage limiting amplifier drive two StrongARM slicers at half rate, and two TSPC 1:8 trees deliver a 16-bit word at 1 GHz to the logic, which builds the 32-bit word at 500 MHz, checks PRBS7 and PRBS15, trains the codes and scans the eye. An 8-bit offset DAC at the LA's input, set while an autozero switch shorts CTLE2's inputs, cancels the offsets of every stage after CTLE1 at the CTLE code in use, so the mean DAC at the pad carries only the mean photocurrent and the TIA's own offset.
+Kauri is a 16 Gb/s NRZ receiver slice for the electrical side of a short-reach 850 nm optical module, designed pre-layout on ASAP7 low-threshold FinFETs at 0.7 V ±5 % and 0 to 85 °C. Detector photocurrent enters at the pad; a transimpedance amplifier, a three-stage CTLE with staggered zeros and a two-stage limiting amplifier drive two StrongARM slicers at half rate, and two TSPC 1:8 trees deliver a 16-bit word at 1 GHz to the logic, which builds the 32-bit word at 500 MHz, checks PRBS7 and PRBS15, trains the codes on PRBS7 (training fails on PRBS15) and scans the eye. The trained codes hold at the temperature and supply at which training ran, so train again after either moves. An 8-bit offset DAC at the LA's input, set while an autozero switch shorts CTLE2's inputs, cancels the offsets of every stage after CTLE1 at the CTLE code in use, so the mean DAC at the pad carries only the mean photocurrent and the TIA's own offset.
 
 ## Block diagram
 
@@ -83,7 +83,7 @@ You train the lane by writing 1 to `COMMAND.START` and polling `STATUS` until `T
 | Address | Name | Access | Contents |
 |---|---|---|---|
 | 0x00 | COMMAND | write | Commands, each a one-cycle pulse: bit 0 `START` (training), bit 1 `SCAN` (margin scan), bit 2 `RESEED` (seed the checker again), bit 3 `CLEAR` (clear the error and word counters). Reads as zero. |
-| 0x04 | CHECKER | read, write | Bit 0 `PRBS15` (0 for PRBS7), bit 1 `INVERT` (the pattern arrives inverted). |
+| 0x04 | CHECKER | read, write | Bit 0 `PRBS15` (0 for PRBS7), bit 1 `INVERT` (the pattern arrives inverted). Training needs PRBS7 at the input and this bit at 0; set it after training to check PRBS15. |
 | 0x08 | STATUS | read, write 1 to clear bits 18:16 | Bits 3:0 `STATUS` (training status), bits 7:4 `STEP` (the step it names, step 1b reads 8), bit 8 `TRAINING_BUSY`, bits 10:9 `SCAN_STATUS` (0 idle, 1 busy, 2 done, 3 timed out), bit 11 `LOCKED` (the checker is locked and its words match), bit 12 `SIGNAL` (the signal monitor's last window held signal), bit 16 `WRITE_REFUSED`, bit 17 `LOSS_OF_LOCK` and bit 18 `LOSS_OF_SIGNAL` (sticky, see Lock and signal below). |
 | 0x0C | OVERRIDE | read, write | One bit a code: bit 0 mean DAC, bit 1 offset, bit 2 autozero, bit 3 trim E, bit 4 trim O, bit 5 CTLE, bit 6 delay. |
 | 0x10 | SET_A | read, write | Override values: bits 8:0 mean DAC, bits 23:16 offset (signed), bit 24 autozero. |
@@ -142,15 +142,11 @@ Step 1b reports as step 8 in the status register.
 | 1 | Sets the mean DAC by a 9-step binary search for half ones over both slicers. | no signal, if even code 1 gives no more than half ones; mean DAC at a rail, if code 511 still gives more |
 | 1b | Sets both trims at once by 8-step searches, each for half ones among its own slicer's bits. | no signal, if the first probe holds too few or too many ones; trim at a rail |
 | 2 | Tries CTLE codes 8, 12, 4, 15 and 0 at delay codes 0, 8 and on to 56, walking the delay up for one code and down for the next, each attempt with a fresh seed. The first attempt with at most 16 errors in each slicer locks. The delay is then centred between its left and right edges, found by binary search to 1 code, with the rule for code 0 below, and the centre is checked. | no open eye at any code, or no signal if a whole window then holds fewer than 256 or more than 3840 ones |
-| 3 | Finds the upper and lower error edges of the mean DAC within 128 codes of its value, by binary search to 2 codes, and sets it to their midpoint. | mean DAC at a rail, if an edge lies at the end of the search |
+| 3 | Finds the upper and lower error edges of the mean DAC within 128 codes of its value, by binary search to 2 codes, and sets it to their midpoint. An edge that lies beyond the search's reach leaves the last error-free code of the reach in its place, so an eye wider than the reach is centred between the edge found and that code. | mean DAC at a rail, if an edge search runs to the mean DAC's code 0 or 511 with no error |
 | 4 | Finds each trim's upper and lower edges from its own slicer's errors, both slicers at once, and sets each trim to its midpoint. | trim at a rail |
-| 5 | At each of the 16 CTLE codes, first checks the start point in a window of its own, then finds the upper and lower edges of the offset code by binary search to 1 code, from errors of both slicers, within 32 codes of the start, which takes 5 steps each side. A code whose start point reads errors counts as closed. The walk starts at the locked code, goes up to 15, then down from the code below it to 0, and each code starts at its open neighbour's midpoint. The code with the widest opening is kept (the first one visited, if two tie), and the offset is set to that code's own midpoint. | no open eye at any code, if no code opens by 4 codes or more; offset at a rail, if the kept code's edge lies at the end of its search, 31 codes from its start or at the end of the offset code |
+| 5 | At each of the 16 CTLE codes, first checks the start point in a window of its own, then finds the upper and lower edges of the offset code by binary search to 1 code, from errors of both slicers, within 32 codes of the start, which takes 5 steps each side. A code whose start point reads errors counts as closed. The walk starts at the locked code, goes up to 15, then down from the code below it to 0, and each code starts at its open neighbour's midpoint. The 2 codes with the widest openings (the first visited ahead, if two tie) are the finalists. At each, the search steps inward from each edge, one offset code a window, to the first window with no error, at most 2 probes a side. The finalist with the widest opening extrapolated to an error ratio of 1e-12 is kept (the wider one, if they tie), and the offset is set to that code's own midpoint. | no open eye at any code, if no code opens by 4 codes or more; offset at a rail, if the kept code's edge lies at the end of its search, 31 codes from its start or at the end of the offset code |
 | 6 | Sets both trims to the midpoints of their edges at the kept code, as in step 4. | trim at a rail |
 | 7 | Centres the delay again, as in step 2. | done |
-
-Before any rail or no-eye verdict of steps 1b to 6, training counts one window of 128 words with both trims at 0, and if that window holds fewer than 256 or more than 3840 ones, the status reads no signal in that step instead. The trims then return to the codes that the search left. The trims are set to 0 because a trim search in the dark centres each slicer on its own noise, which reads as half ones, while untrimmed slicers see the mean DAC's current with no photocurrent to balance it and all read one way. Step 1b also reads no signal when its first probe, at both trims 0, holds fewer than 128 or more than 1920 ones in its 64 words, since step 1 left half the ones there. Light lost in the middle of training thus reads no signal, not trim at a rail or no open eye. Step 0 keeps its verdict because the autozero switch shorts the input, and step 1 keeps its own, because its search is itself a ones test that ends in no signal on a dark input.
-
-After steps 2 to 7 one window checks the chosen codes. On more errors than the open limit the checker is seeded again and a second window checks. If that fails too, the status is lock lost in that step, or no signal if the second window holds fewer than 256 or more than 3840 ones. When step 2 or step 7 has moved to another eye, its first check seeds the checker too.
 
 ### Statuses
 
@@ -186,55 +182,59 @@ Each row below is judged by the sign-off run named at the top, at every corner t
 | prbs7_errors | errors in 127 bits of PRBS7 at 16 Gb/s, transistors | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | met | schematic (`lane`) |
 | prbs7_errors_typical | the first deliverable: the transistor lane error-free at the typical corner | ≤ 0 | bits | 0 |  |  |  |  | met | schematic (`lane`) |
 | prbs7_bits | PRBS7 bits compared after the preamble | ≥ 127 | bits | 127 | 127 | 127 | 127 | 127 | met | schematic (`lane`) |
-| eye_height | eye height at the slicer inputs, transistors | ≥ 50 | mVppd |  | 317.1 | 304 |  |  | met | schematic (`lane`) |
-| eye_width | eye width at the slicer inputs, transistors | ≥ 0.5 | UI |  | 0.7845 | 0.6989 |  |  | met | schematic (`lane`) |
-| latency | from the last bit of a word at the pad to that word registered at 500 MHz, transistors and logic | ≤ 6 | ns | 2.121 | 2.152 | 2.163 | 2.086 | 2.094 | met | schematic (`lane`) |
-| energy | analog lane with clock buffers, logic excluded | ≤ 1.2 | pJ/bit | 0.2929 |  |  |  |  | met | schematic (`lane`) |
-| model_agreement | bit-by-bit model against the transistors on eye height at the same corner | ≤ 20 | % | 3.144 | 5.156 | 4.672 | 3.741 | 2.98 | met | schematic (`lane`) |
+| eye_height | eye height at the slicer inputs, transistors | ≥ 50 | mVppd |  | 308.5 | 311.6 |  |  | met | schematic (`lane`) |
+| eye_width | eye width at the slicer inputs, transistors | ≥ 0.5 | UI |  | 0.7309 | 0.798 |  |  | met | schematic (`lane`) |
+| latency | from the last bit of a word at the pad to that word registered at 500 MHz, transistors and logic | ≤ 6 | ns | 2.123 | 2.163 | 2.175 | 2.087 | 2.099 | met | schematic (`lane`) |
+| energy | analog lane with clock buffers, logic excluded | ≤ 1.2 | pJ/bit | 0.328 |  |  |  |  | met | schematic (`lane`) |
+| model_agreement | bit-by-bit model against the transistors on eye height at the same corner | ≤ 20 | % | 2.741 | 5.223 | 4.095 | 0.9928 | 12.56 | met | schematic (`lane`) |
 | wireload_prbs7_errors |  | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | met | schematic (`wireload`) |
 | wireload_prbs7_bits |  | ≥ 127 | bits | 127 | 127 | 127 | 127 | 127 | met | schematic (`wireload`) |
-| wireload_eye_height |  | ≥ 50 | mVppd |  | 317.1 | 307.9 |  |  | met | schematic (`wireload`) |
-| wireload_eye_width |  | ≥ 0.5 | UI |  | 0.7823 | 0.7254 |  |  | met | schematic (`wireload`) |
-| wireload_latency |  | ≤ 6 | ns | 2.128 | 2.168 | 2.18 | 2.091 | 2.099 | met | schematic (`wireload`) |
-| wireload_energy |  | ≤ 1.2 | pJ/bit | 0.2944 |  |  |  |  | met | schematic (`wireload`) |
-| ctle_peaking_low | three-stage CTLE, gain at 8 GHz over gain at DC, at its lowest code, transistors | ≤ 3 | dB |  | 0.9042 | 0.6548 |  |  | met | schematic (`ctle`) |
-| ctle_peaking_high | three-stage CTLE, gain at 8 GHz over gain at DC, at its highest code, transistors | ≥ 15 | dB |  | 25.63 | 23.37 |  |  | met | schematic (`ctle`) |
-| meandac_full_scale | mean-current DAC at its highest code, into the TIA's dummy input at its operating point | ≥ 300 | uA | 541.7 | 515.9 | 530 | 564.7 | 580 | met | schematic (`meandac`) |
-| offset_after_trim | worst slicer offset after trim over the mismatch seeds, transistors | ≤ 12 | mV | 1.5 | 1.5 | 2.5 | 2.5 | 2.5 | met | schematic (`offset`) |
-| offset_before_trim | worst slicer offset before trim over the same seeds, reported | reported | mV | 50 | 46 | 50 | 50 | 50 | reported (stretch) | schematic (`offset`) |
+| wireload_eye_height |  | ≥ 50 | mVppd |  | 306.6 | 311.4 |  |  | met | schematic (`wireload`) |
+| wireload_eye_width |  | ≥ 0.5 | UI |  | 0.712 | 0.7966 |  |  | met | schematic (`wireload`) |
+| wireload_latency |  | ≤ 6 | ns | 2.133 | 2.178 | 2.192 | 2.095 | 2.102 | met | schematic (`wireload`) |
+| wireload_energy |  | ≤ 1.2 | pJ/bit | 0.3364 |  |  |  |  | met | schematic (`wireload`) |
+| ctle_peaking_low | three-stage CTLE, gain at 8 GHz over gain at DC, at its lowest code, transistors | ≤ 3 | dB |  | 2.352 | 2.06 |  |  | met | schematic (`ctle`) |
+| ctle_peaking_high | three-stage CTLE, gain at 8 GHz over gain at DC, at its highest code, transistors | ≥ 15 | dB |  | 22.9 | 20.8 |  |  | met | schematic (`ctle`) |
+| meandac_full_scale | mean-current DAC at its highest code, into the TIA's dummy input at its operating point | ≥ 300 | uA | 541.2 | 513.9 | 527.6 | 564.6 | 579.8 | met | schematic (`meandac`) |
+| offset_after_trim | worst slicer offset after trim over the mismatch seeds, transistors | ≤ 12 | mV | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | met | schematic (`offset`) |
+| offset_before_trim | worst slicer offset before trim over the same seeds, reported | reported | mV | 42 | 42 | 42 | 42 | 42 | reported (stretch) | schematic (`offset`) |
 | offset_seeds | mismatch seeds run, each device's threshold drawn with sigma 25 mV / sqrt(fins) | ≥ 32 | seeds | 32 | 32 | 32 | 32 | 32 | met | schematic (`offset`) |
-| training_time | offset calibration and CTLE code search, RTL against the model at the corner's block figures | ≤ 100 | us | 45.1 | 48.31 | 45.93 | 40.71 | 38.11 | met | model (`model`) |
-| ber_at_100uapp | estimated BER at 100 uApp with 1.5 uArms input noise white to 12 GHz and 1 ps rms clock jitter | ≥ 12 | -log10(BER) | 5.173 | 7.697 | 8.856 | 4.602 | 3.499 | reported (stretch) | model (`model`) |
-| logic_failures |  | ≤ 0 | tests | 0 |  |  |  |  | met | logic (`logic`) |
-| logic_tests |  | ≥ 10 | tests | 28 |  |  |  |  | met | logic (`logic`) |
+| training_time | offset calibration and CTLE code search, RTL against the model at the corner's block figures | ≤ 100 | us | 57.49 | 52.66 | 50.37 | 48.54 | 37.27 | met | model (`model`) |
+| ber_at_100uapp | estimated BER at 100 uApp with 1.5 uArms input noise white to 12 GHz and 1 ps rms clock jitter | ≥ 12 | -log10(BER) | 5.866 | 7.496 | 6.56 | 4.099 | 4.287 | reported (stretch) | model (`model`) |
+| logic_failures |  | ≤ 0 | tests | 2 |  |  |  |  | open: 2 of 32 logic bench cases fail on the front end for margin, both listed misses: the kept CTLE code 14 lies 5 from the model's best at 1e-12, code 9, at phase 0 (as ctle_code_distance), and a mean photocurrent of 641 uA, past the mean DAC's 541 uA, ends "mean DAC at a rail" in step 3, not step 1, because step 1's coarse search crossed at mean DAC code 486. Both passed on the first front end with the first search, where the kept-code case did not exist; the lighter detector's case in tests/logic/test_logic_keep_lock_fault.py keeps code 6 against the best 4 and is marked as an expected failure | logic (`logic`) |
+| logic_tests |  | ≥ 10 | tests | 32 |  |  |  |  | met | logic (`logic`) |
 | logic_reset_unknowns | outputs left unknown after reset, in Icarus | ≤ 0 | outputs | 0 |  |  |  |  | met | logic (`logic`) |
-| flow_setup_slack |  | ≥ 0 | ns | 0.2238 |  |  |  |  | met | layout of the logic (`flow`) |
-| flow_hold_slack |  | ≥ 0 | ns | 0.02089 |  |  |  |  | met | layout of the logic (`flow`) |
-| flow_drc | violations left after routing, and errors of the flow's DRC deck | ≤ 0 | violations | – |  |  |  |  | open: the flow bench does not run the platform's KLayout DRC deck, so drc_errors is not printed; the detailed router leaves 0 violations. The deck did not finish on this block in 33 CPU-minutes (25 of them in GATE.ACTIVE.S.4) and flags 41 errors on the platform's own gcd example, in stock cells, cell abutments and the power grid's vias (doc/flow.md, Limits; doc/failures.md, Flow) | layout of the logic (`flow`) |
+| flow_setup_slack |  | ≥ 0 | ns | 0.2485 |  |  |  |  | met | layout of the logic (`flow`) |
+| flow_hold_slack |  | ≥ 0 | ns | 0.01658 |  |  |  |  | met | layout of the logic (`flow`) |
+| flow_drc | violations left after routing, and errors of the flow's DRC deck | ≤ 0 | violations | – |  |  |  |  | open: the flow bench does not run the platform's KLayout DRC deck, so drc_errors is not printed; the detailed router leaves 0 violations. The deck did not finish on this block: it stayed in rule ACTIVE.W.2 until the out-of-memory killer stopped it at 15.8 GB after 36.8 CPU-minutes (flat), and stalled in the same rule in KLayout's hierarchical and tiled modes. It flags 41 errors on the platform's own gcd example, in stock cells, cell abutments and the power grid's vias (guide Logic flow, section Limits; failure notes, Logic flow) | layout of the logic (`flow`) |
 | flow_derate | on-chip variation derate under which the slack rows are met, at the slow and fast corners | ≥ 5 | % | 5 |  |  |  |  | met | layout of the logic (`flow`) |
 | flow_clk500_period |  | ≤ 2 | ns | 2 |  |  |  |  | met | layout of the logic (`flow`) |
 | flow_clk1g_period |  | ≤ 1 | ns | 1 |  |  |  |  | met | layout of the logic (`flow`) |
-| demux_setup_margin (own) | least setup margin at the retime and at every level of the 1:8 trees, slicers at 1 mV and 250 mV (review R4) | ≥ 15 | ps | 28.45 |  |  |  |  | met | schematic (`demux`) |
-| demux_hold_margin (own) | least hold margin at the retime and at every level of the 1:8 trees, slicers at 1 mV and 250 mV (review R4) | ≥ 15 | ps | 40.22 |  |  |  |  | met | schematic (`demux`) |
+| demux_setup_margin (own) | least setup margin at the retime and at every level of the 1:8 trees, slicers at 1 mV and 250 mV (review R4) | ≥ 15 | ps | 33.12 |  |  |  |  | met | schematic (`demux`) |
+| demux_hold_margin (own) | least hold margin at the retime and at every level of the 1:8 trees, slicers at 1 mV and 250 mV (review R4) | ≥ 15 | ps | 38.93 |  |  |  |  | met | schematic (`demux`) |
 | delay_range (own) | delay line range from code 0 to code 63, 1.5 UI | ≥ 94 | ps | 119.4 | 121.1 | 140.5 | 112.6 | 128.3 | met | schematic (`clock`) |
 | delay_step (own) | largest step of the delay line | ≤ 5 | ps | 1.933 | 1.966 | 2.303 | 1.825 | 2.079 | met | schematic (`clock`) |
 | delay_monotonic (own) | least step of the delay line | ≥ 0.1 | ps | 1.827 | 1.863 | 2.152 | 1.722 | 1.95 | met | schematic (`clock`) |
 | delay_walk_slips (own) | divider slips while the delay code walks 31 to 32 and back, one thermometer line a step | ≤ 0 | slips | 0 | 0 | 0 | 0 | 0 | met | schematic (`delaystep`) |
-| tia_ctle1_headroom (own) | least Vds - Vdsat of every TIA device and CTLE1's pair from 0 to 400 uA of photocurrent (review R10) | ≥ 0 | mV | 53.37 | 61.9 | 39.59 | 45.07 | 37.11 | met | schematic (`headroom`) |
-| meandac_range (own) | mean DAC covers 300 uA of mean plus 4 sigma of chain offset (review R8) | ≥ 450 | uA | 541.7 | 515.9 | 530 | 564.7 | 580 | met | schematic (`meandac`) |
-| meandac_lsb (own) | largest step of the mean DAC | ≤ 1.5 | uA | 1.076 | 1.023 | 1.055 | 1.122 | 1.156 | met | schematic (`meandac`) |
-| meandac_monotonic (own) | least step of the mean DAC over all 512 codes | ≥ 0.01 | uA | 1.038 | 0.9898 | 1.01 | 1.083 | 1.105 | met | schematic (`meandac`) |
-| slicer_trim_step (own) | largest step of the slicer's offset trim (review R9) | ≤ 2.5 | mV | 1.953 | 1.734 | 1.745 | 2.214 | 2.189 | met | schematic (`slicer`) |
-| slicer_trim_range (own) | least trim range of either sign less half the LA's swing and 4 sigma of the slicer's offset (review R9) | ≥ 0 | mV | 43.73 | 17.23 | 18.64 | 71.82 | 68.64 | met | schematic (`slicer`) |
-| slicer_resolution (own) | clock edge to a valid output for a 1 mV input after the opposite decision | ≤ 45 | ps | 27.01 | 36.33 | 36.14 | 20.65 | 20.89 | met | schematic (`slicer`) |
-| lane_sampling_offset (own) | effective sampling instant (clock crossing plus the slicer's aperture) less the eye's centre, the worse of E and O, at the trained codes (review R3) | ≥ -0.1 and ≤ 0.1 | UI | -0.02138 | -0.03445 | -0.03784 | -0.02325 | -0.02749 | met | schematic (`lane`) |
-| lane_eye_centre (own) | eye's vertical centre less zero as a share of the eye height, at the trained codes (review R2) | ≥ -10 and ≤ 10 | % | 1.247 | -0.3424 | -3.077 | -1.815 | -9.311 | met | schematic (`lane`) |
-| offset_coverage (own) | least margin over seeds 1 to 32, CTLE codes 0, 8 and 15 and both signs of the offset DAC's reach at the LA input over the offsets of CTLE1 to the LA there plus half the DC swing of a steady one and zero (review L2, L9, L10) | ≥ 0 | mV | 29.59 | 25.74 | 39.74 | 17.51 | 26.59 | met | schematic (`chainoffset`) |
-| slicer_trim_range_low_passives (own, at cfac=0.8 rfac=0.8) | least trim range of either sign less half the LA's swing and 4 sigma of the slicer's offset, slow silicon with every resistor and capacitor 20 % low | ≥ 0 | mV |  | 10.2 | 12.64 |  |  | met | schematic (`slicer`) |
-| slicer_trim_range_low_supply (own, at vdd=0.665) | least trim range of either sign less half the LA's swing and 4 sigma of the slicer's offset, fast and hot silicon at the low supply | ≥ 0 | mV |  |  |  |  | 15.98 | met | schematic (`slicer`) |
+| tia_ctle1_headroom (own) | least Vds - Vdsat of every TIA device and CTLE1's pair from 0 to 400 uA of photocurrent (review R10) | ≥ 0 | mV | 50.87 | 14.73 | 18.87 | 42.45 | 40.09 | met | schematic (`headroom`) |
+| meandac_range (own) | mean DAC covers 300 uA of mean plus 4 sigma of chain offset (review R8) | ≥ 450 | uA | 541.2 | 513.9 | 527.6 | 564.6 | 579.8 | met | schematic (`meandac`) |
+| meandac_lsb (own) | largest step of the mean DAC | ≤ 1.5 | uA | 1.077 | 1.024 | 1.056 | 1.123 | 1.157 | met | schematic (`meandac`) |
+| meandac_monotonic (own) | least step of the mean DAC over all 512 codes | ≥ 0.01 | uA | 1.033 | 0.9646 | 0.9835 | 1.081 | 1.102 | met | schematic (`meandac`) |
+| slicer_trim_step (own) | largest step of the slicer's offset trim (review R9) | ≤ 2.5 | mV | 1.964 | 1.743 | 1.728 | 2.246 | 2.181 | met | schematic (`slicer`) |
+| slicer_trim_range (own) | least trim range of either sign less half the LA's swing and 4 sigma of the slicer's offset (review R9) | ≥ 0 | mV | 48.97 | 20.97 | 22.25 | 77.91 | 74.69 | met | schematic (`slicer`) |
+| slicer_resolution (own) | clock edge to a valid output for a 1 mV input after the opposite decision | ≤ 45 | ps | 25.3 | 33.82 | 32.99 | 19.42 | 21.45 | met | schematic (`slicer`) |
+| lane_sampling_offset (own) | effective sampling instant (clock crossing plus the slicer's aperture) less the eye's centre, the worse of E and O, at the trained codes (review R3) | ≥ -0.1 and ≤ 0.1 | UI | -0.04312 | -0.01335 | -0.02706 | -0.04463 | -0.008706 | met | schematic (`lane`) |
+| lane_eye_centre (own) | eye's vertical centre less zero as a share of the eye height, at the trained codes (review R2) | ≥ -10 and ≤ 10 | % | 0.5057 | 0.577 | 0.4383 | 0.01214 | -2.873 | met | schematic (`lane`) |
+| model_agreement_la_input (own) | bit-by-bit model against the transistors on eye height at the LA's input (CTLE3's output), same codes, bits and measure (review N6) | ≥ -20 and ≤ 20 | % | 1.063 | 2.911 | 1.567 | 0.2105 | 0.5321 | met | schematic (`lane`) |
+| ber_at_200uapp (own) | estimated BER at 200 uApp at the trained codes, with the whole chain's noise from the front end's .noise at the LA's input and 1 ps rms clock jitter (review N1) | ≥ 12 | -log10(BER) | 9.684 | 13.41 | 8.475 | 5.732 | 3.782 | open: the model's BER estimate at 200 uApp on the trained codes, with the whole chain's noise from its .noise and 1 ps rms jitter, misses 1e-12 at four corners: -log10 BER 9.7 at tt, 8.5 at ss_hot, 5.7 at ff_cold and 3.8 at ff_hot, and meets it at ss_cold with 13.4 (model bench, schematic blocks, CI of commit 4b49941); the swing that reaches 1e-12 is 230.1 uApp at tt, 183.4 at ss_cold and 257.7 at ss_hot, and more than 300 at ff, against 2.3 to 5.2 before the redesign. The fast corners lose it to noise above 12 GHz, which no band limit holds: the chain's band is 12 to 14 GHz there. Three attempts (failure notes, Front end for margin): the redesign (TIA Rf 450 ohm, CTLE at twice the width, half B filtered), a band-limit capacitor at CTLE3 (dropped: the pole moves 2.25 times with rfac x cfac), CTLE3 on the code with lower zeros in CTLE1 and CTLE2. The bound behind an ideal equaliser is Q 6.81 at ss_hot with both TIA halves' noise and Q 9.5 with half A's alone (bound analysis) | model (`model`) |
+| ctle_code_distance (own) | codes between the trained CTLE code and the code whose statistical eye at the LA's input opens most at 1e-12 with the whole chain's noise and 1 ps rms jitter, each code at its own best phase (review N2, P5) | ≤ 1 | codes | 5 | 3 | 2 | 1 | 7 | open: the CTLE search keeps a code 5 from the model's best at 1e-12 at tt (14 against 9), 3 at ss_cold (14 against 11), 2 at ss_hot (13 against 11) and 7 at ff_hot (5 against 12); 1 at ff_cold (model bench, CI of commit 4b49941). The search's two finalists come from the 4e-3 contour, whose opening grows with the code while the noise grows too, so the best code at 1e-12 is not among them; zero-error probes at every code would pass the 100 us of training_time (training guide, Time) | model (`model`) |
+| offset_coverage (own) | least margin over seeds 1 to 32, CTLE codes 0, 8 and 15 and both signs of the offset DAC's reach at the LA input over the offsets of CTLE1 to the LA there plus half the DC swing of a steady one and zero (review L2, L9, L10) | ≥ 0 | mV | 39.95 | 8.236 | 31.23 | 29.61 | 32.94 | met | schematic (`chainoffset`) |
+| detector_training (own) | trainings on the model that did not end done, over the detector variants of tests/cases/detectors.json (5 and 10 dB per decade at 16.3 dB, and 8 dB at 8 GHz), 200 uApp | ≤ 0 | cases | 0 |  |  |  | 1 | open: at ff_hot the model's training on the slope_5db detector (5 dB per decade, 16.3 dB at 8 GHz) ends in "no open eye at any code" in step 5; slope_10db and the lighter detector end done there, and all three at tt (model bench). The fast corner's codes already sit near the top of the CTLE's range on the specification's detector, and the 5 dB per decade tail needs more low-frequency boost still; the CTLE's range was not widened in this work | model (`model`) |
+| slicer_trim_range_low_passives (own, at cfac=0.8 rfac=0.8) | least trim range of either sign less half the LA's swing and 4 sigma of the slicer's offset, slow silicon with every resistor and capacitor 20 % low | ≥ 0 | mV |  | 11.25 | 13.91 |  |  | met | schematic (`slicer`) |
+| slicer_trim_range_low_supply (own, at vdd=0.665) | least trim range of either sign less half the LA's swing and 4 sigma of the slicer's offset, fast and hot silicon at the low supply | ≥ 0 | mV |  |  |  |  | 18.1 | met | schematic (`slicer`) |
 | la_gain_low_passives (own, at cfac=0.8 rfac=0.8) | LA gain from its input pins to the slicer inputs, slow silicon with every resistor and capacitor 20 % low | ≥ 20 | dB |  | 26.59 | 22.53 |  |  | met | schematic (`la`) |
-| la_swing_low_passives (own, at cfac=0.8 rfac=0.8) | LA swing at the slicer inputs for about 30 mVppd at its input, slow silicon with every resistor and capacitor 20 % low | ≥ 250 and ≤ 400 | mVppd |  | 335 | 276.9 |  |  | met | schematic (`la`) |
-| la_swing_high_passives (own, at cfac=1.2 rfac=1.2) | LA swing at the slicer inputs for about 30 mVppd at its input, fast and hot silicon with every resistor and capacitor 20 % high | ≥ 250 and ≤ 400 | mVppd |  |  |  |  | 345.2 | met | schematic (`la`) |
+| la_swing_low_passives (own, at cfac=0.8 rfac=0.8) | LA swing at the slicer inputs for about 30 mVppd at its input, slow silicon with every resistor and capacitor 20 % low | ≥ 250 and ≤ 400 | mVppd |  | 333.9 | 273.1 |  |  | met | schematic (`la`) |
+| la_swing_high_passives (own, at cfac=1.2 rfac=1.2) | LA swing at the slicer inputs for about 30 mVppd at its input, fast and hot silicon with every resistor and capacitor 20 % high | ≥ 250 and ≤ 400 | mVppd |  |  |  |  | 340.1 | met | schematic (`la`) |
 | flow_crossing_window (own) | setup window that the flow checks on rx_deser2's clk1g to clk500 crossing, less half clk1g's period and the divider's least delay from the demux bench, in magnitude (review N5, P5) | ≤ 50 | ps | 0 |  |  |  |  | met | layout of the logic (`flow`) |
 
 The sign-off checks of the run:
@@ -246,88 +246,20 @@ The sign-off checks of the run:
 | liberty | n/a | 0 of 0 |
 | arcs | n/a | 0 of 0 |
 | reference | n/a | 0 of 0 |
-| spec | open | 53 of 54 |
+| spec | open | 53 of 58 |
 | rebuilt | n/a | 0 of 0 |
 | goals | n/a | 0 of 0 |
-| faults | pass | 4 of 4 |
+| faults | open | 3 of 4 |
 
 ## Margin scan
 
-The logic's margin scan runs against the lane model, so its figures come from the model, not from the transistor lane. Each corner's run below is the last that `make scan` recorded in the guide Margin scan.
+The logic's margin scan runs against the lane model, so its figures come from the model, not from the transistor lane.
 
-### Margin scan at tt
-
-`make scan SCAN_CORNER=tt` ran on 2026-12-21 22:28 UTC at commit 9e73031. The model bench measured the blocks at tt and fitted the model, and the logic trained on it in 45.1 us to CTLE code 6, delay code 42 and trims 0 and 0, at 200 uApp on a 150 uA mean. The scan then ended done after about 159 us of clk500 time, in windows of 128 words (2048 bits a slicer), and the lane received 205526 d16 words in all, training included. The run took 2.0 CPU-minutes, 1.1 in the model bench and 1.0 in the scan's own training, scan, estimate and check, which took 1.1 minutes of wall time.
-
-| figure | unit | slicer E | slicer O |
-|---|---|---|---|
-| eye width at the trained trim, scan | ps | 37.8 | 37.7 |
-| eye height at the trained delay code, scan | mV | 254.0 | 265.5 |
-| centre of that height less the trained threshold, scan | mV | -7.7 | -13.5 |
-| errors at the trained codes, scan | bits of 2048 | 0 | 0 |
-| widest eye at the trained trim, estimate at 1e-12 / 1e-6 / 1e-3 | ps | 0.0 / 0.0 / 37.8 | 0.0 / 0.0 / 37.7 |
-| tallest eye at the trained delay code, estimate at 1e-12 / 1e-6 / 1e-3 | mV | 0.0 / 80.8 / 273.2 | 0.0 / 80.8 / 273.2 |
-| BER estimate at the trained codes | log10 | -5.8 | -5.8 |
-| lowest BER estimate at any delay code and trim | log10 | -7.2 | -7.2 |
-| error ratio of the model's own words at the scan's upper trim edge | | 5.5e-04 | 9.8e-04 |
-| BER estimate there | log10 | -2.4 | -2.2 |
-| error ratio of the model's own words at the scan's lower trim edge | | 4.3e-04 | 1.8e-04 |
-| BER estimate there | log10 | -4.9 | -5.0 |
-
-The estimate assumes the TIA's measured noise of 2.58 uArms white to 12 GHz, 1.95 mV rms at the slicer and 1 ps rms of clock jitter, as the bit-by-bit model that the logic scanned does. The error ratios at the edges count the bit-by-bit model's own words at the trained delay code over 8 windows (16384 bits a slicer) after 16 of settling. One step of the trim is 1.924 mV and one step of the delay line 1.891 ps on average, both from the model's fit at tt.
+No scan of the front end that ships is recorded here. `benches/scan.py` still draws its estimate with the TIA's noise alone, white to 12 GHz, while the lane model now draws the whole chain's noise, so the estimate would not be that of the model that the logic scans.
 
 ## Wire load
 
-On ASAP7 nothing analog is drawn, so the lane's stand-in for layout is the same lane with every wire load doubled. Each cell gives a margin at one and at two times the wire load. These figures come from runs made by `make wireload` (`benches/wireload.py`) from 2026-12-21 11:31 UTC to 2026-12-21 12:27 UTC, on commit 3fae26e with uncommitted changes, with the runs kept in `build/wireload`. Each lane run compared 127 bits of PRBS7 after its preamble (the `bits` line of each table).
-
-| margin | figure | limit | tt, 1× / 2× | ss_cold, 1× / 2× | ss_hot, 1× / 2× | ff_cold, 1× / 2× | ff_hot, 1× / 2× |
-|---|---|---|---|---|---|---|---|
-| eye height | `lane.eye_height_mv` | ≥ 50 mVppd | 317.8 / 319.1 | 317.1 / 317.1 | 304 / 307.9 | 331.1 / 332 | 172.5 / 170.7 |
-| eye width | `lane.eye_width_ui` | ≥ 0.5 UI | 0.8274 / 0.8033 | 0.7845 / 0.7823 | 0.6989 / 0.7254 | 0.8839 / 0.8983 | 0.7948 / 0.7676 |
-| sampling offset | `lane.sampling_offset_ui` | -0.1 to 0.1 UI | -0.01837 / -0.04374 | -0.03127 / -0.03344 | -0.03414 / -0.0291 | -0.02067 / -0.04164 | -0.02483 / -0.02223 |
-| eye centre | `lane.eye_centre_pct` | -10 to 10 % | 1.247 / 0.08556 | -0.3424 / -0.3017 | -3.077 / -1.502 | -1.815 / -0.004114 | -9.311 / -12.8 |
-| eye centre | `lane.eye_centre_mv` | – | 3.964 / 0.273 | -1.086 / -0.9568 | -9.355 / -4.625 | -6.009 / -0.01366 | -16.06 / -21.85 |
-| latency | `lane.latency_ns` | ≤ 6 ns | 2.121 / 2.128 | 2.152 / 2.168 | 2.163 / 2.18 | 2.086 / 2.091 | 2.094 / 2.099 |
-| energy | `lane.energy_pj_per_bit` | ≤ 1.2 pJ/bit | 0.2929 / 0.2944 | 0.2427 / 0.2445 | 0.2541 / 0.2559 | 0.3485 / 0.3499 | 0.3683 / 0.3698 |
-| model agreement | `lane.model_eye_error_pct` | ≤ 20 % | 3.144 / 4.844 | 5.156 / 5.09 | 4.672 / 3.103 | 3.741 / 1.367 | 2.98 / 3.999 |
-| bit errors | `lane.errors` | ≤ 0 bits | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| bits compared | `lane.bits` | ≥ 127 bits | 127 / 127 | 127 / 127 | 127 / 127 | 127 / 127 | 127 / 127 |
-| training time | `lane.train_time_us` | ≤ 100 us | 45.1 / 48.01 | 48.31 / 50.57 | 45.93 / 45.44 | 40.71 / 42.18 | 38.11 / 36.71 |
-| trained CTLE code | `lane.trained_ctle` | – | 6 / 6 | 8 / 8 | 9 / 10 | 8 / 8 | 8 / 8 |
-| trained mean DAC code | `lane.trained_meandac` | – | 158 / 160 | 169 / 169 | 164 / 168 | 155 / 153 | 153 / 161 |
-| trained offset code | `lane.trained_offset` | – | 4 / 4 | 5 / 5 | 3 / 4 | 3 / 3 | 3 / 4 |
-| trained autozero | `lane.trained_autozero` | – | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| trained trim, even | `lane.trained_trim_even` | – | 0 / 1 | 0 / 0 | 9 / 2 | 3 / 5 | 11 / 13 |
-| trained trim, odd | `lane.trained_trim_odd` | – | 0 / 0 | 0 / 0 | 6 / 4 | 8 / 0 | 9 / 13 |
-| trained delay code | `lane.trained_delay` | – | 42 / 29 | 42 / 23 | 26 / 9 | 36 / 28 | 25 / 18 |
-| TIA bandwidth | `tia.bandwidth_ghz` | ≥ 8 GHz | 11.57 / 11.55 | 9.411 / 9.401 | 8.219 / 8.213 | 15.54 / 15.52 | 13.77 / 13.76 |
-| CTLE peaking, code 0 | `ctle.peaking_code0_db` | ≤ 3 dB | 0.387 / 0.4179 | 0.9042 / 0.9693 | 0.6548 / 0.7097 | 0.09515 / 0.09481 | -0.1833 / -0.1904 |
-| CTLE peaking, code 15 | `ctle.peaking_code15_db` | ≥ 15 dB | 24.86 / 25.02 | 25.63 / 25.71 | 23.37 / 23.44 | 23.37 / 23.59 | 20.41 / 20.62 |
-| LA gain | `la.gain_db` | ≥ 20 dB | 28.23 / 28.23 | 29.34 / 29.34 | 25.16 / 25.16 | 29.11 / 29.11 | 24.66 / 24.66 |
-| slicer resolution, 1 mV | `slicer.resolve_1mv_ps` | ≤ 45 ps | 27.01 / 29.79 | 36.33 / 41.3 | 36.14 / 54.19 | 20.65 / 22.32 | 20.89 / 22.65 |
-| delay range | `clock.range_ps` | ≥ 94 ps | 119.4 / 119.2 | 121.1 / 120.3 | 140.5 / 139 | 112.6 / 112.6 | 128.3 / 128.2 |
-| largest delay step | `clock.step_max_ps` | ≤ 5 ps | 1.933 / 1.93 | 1.966 / 1.962 | 2.303 / 2.29 | 1.825 / 1.814 | 2.079 / 2.082 |
-| demux setup margin | `demux.setup_margin_min_ps` | ≥ 15 ps | 28.45 / 24.03 | 29.25 / 13.54 | 28.5 / 8.797 | 35.62 / 32.25 | missing / missing |
-| demux hold margin | `demux.hold_margin_min_ps` | ≥ 15 ps | 40.22 / 41.06 | 44.39 / 37.61 | 36.98 / 38.11 | 50.42 / 50.9 | missing / missing |
-
-Margins that moved by more than a quarter of their distance to the limit:
-
-- `lane.sampling_offset_ui` at tt: moved +31.1 % of its distance to -0.1 to 0.1 UI
-- `demux.setup_margin_min_ps` at tt: moved +32.9 % of its distance to ≥ 15 ps
-- `slicer.resolve_1mv_ps` at ss_cold: moved +57.2 % of its distance to ≤ 45 ps
-- `demux.setup_margin_min_ps` at ss_cold: moved +110.3 % of its distance to ≥ 15 ps
-- `slicer.resolve_1mv_ps` at ss_hot: moved +203.6 % of its distance to ≤ 45 ps
-- `demux.setup_margin_min_ps` at ss_hot: moved +145.9 % of its distance to ≥ 15 ps
-- `lane.sampling_offset_ui` at ff_cold: moved +26.4 % of its distance to -0.1 to 0.1 UI
-- `lane.eye_centre_pct` at ff_hot: moved +505.9 % of its distance to -10 to 10 %
-
-Misses and failures of that run:
-
-- `demux` at ff_hot: signoff: demux ff_hot wireload=2.0: the command of bench demux exited with 1: demux: the slicers made 6 wrong decisions; see build/wireload/ff_hot/demux/signoff/spec/demux/ff_hot_wireload_2.0/command.log; ff_hot wireload=2.0: no figure setup_margin_min_ps; ff_hot wireload=2.0: no figure hold_margin_min_ps
-- `demux.setup_margin_min_ps` at ss_cold, 2× load: 13.54 ps against ≥ 15 ps
-- `slicer.resolve_1mv_ps` at ss_hot, 2× load: 54.19 ps against ≤ 45 ps
-- `demux.setup_margin_min_ps` at ss_hot, 2× load: 8.797 ps against ≥ 15 ps
-- `lane.eye_centre_pct` at ff_hot, 2× load: -12.8 % against -10 to 10 %
+On ASAP7 nothing analog is drawn, so the lane's stand-in for layout is the same lane with every wire load doubled. No run of `make wireload` on the front end that ships is recorded here. The README's results table gives the `wireload_*` rows of the last sign-off run: the whole lane measured, fitted, trained and run at twice the wire load at every corner. `make wireload` writes the margins of the lane and its blocks here.
 
 ## Design review
 
@@ -378,15 +310,27 @@ Three reviewers read the trained lane side by side: the analog path's margins, t
 
 | Id | Failing case | Severity | Fix | Test or run | Built, latest result |
 |---|---|---|---|---|---|
-| N1 | At ff_hot, trained code 8 and 200 uApp, the whole chain's noise is 2.42 mV rms to 12 GHz at the LA's input against the 1.55 mV that the model takes from the TIA pair alone, and the error rate is about 1e-3. | critical | The model takes the whole chain's noise from a `.noise` of the front-end deck, and the front end is redesigned for margin. | Own row `ber_at_200uapp`, at least 12 at every corner, with the whole chain's noise and 1 ps rms jitter. | Not built yet; the front end's margin work. |
-| N2 | From step 3 on a window counts as open with up to 8 errors a slicer in 2048 bits, so a lane near 4e-3 ends done. | critical | Codes ranked by their opening extrapolated to the target rate; checks, the no-eye verdict and a final dwell at zero errors. | Logic bench cases in which a lane at about 1e-4 ends in a failing status, at tt and ff_hot. | Not built yet; the ranking with the front end's margin, the zero-error checks after it. |
-| N3 | A logic that keeps the lock code 8 passes the logic bench at every corner. | major | As N2's test, with a planted fault that keeps the lock code. | As N2. | Not built yet; the front end's margin work. |
+| N1 | At ff_hot, trained code 8 and 200 uApp, the whole chain's noise is 2.42 mV rms to 12 GHz at the LA's input against the 1.55 mV that the model takes from the TIA pair alone, and the error rate is about 1e-3. | critical | The model takes the whole chain's noise from a `.noise` of the front-end deck, and the front end is redesigned for margin. | Own row `ber_at_200uapp`, at least 12 at every corner, with the whole chain's noise and 1 ps rms jitter; the model bench prints each stage's share, `sensitivity_uapp`, `flatness_pp_db` and `ber_at_100uapp_chain`; `tests/test_model_noise.py`; `make bound` (`doc/bound.md`). | Built, row not met. The `.noise` runs at codes 0, 5, 10 and 15 in every fit (about 5 CPU-seconds) and matches the review's 2.42 mV at ff_hot, code 8, on the first front end. The front end for margin (`doc/front_end.md`) raises -log10 BER at 200 uApp from 2.3 to 5.2 to 9.7 at tt, 13.4 at ss_cold, 8.5 at ss_hot, 5.7 at ff_cold, 3.8 at ff_hot (CI); the fast corners lose it to noise above 12 GHz. Pending with three attempts. |
+| N2 | From step 3 on a window counts as open with up to 8 errors a slicer in 2048 bits, so a lane near 4e-3 ends done. | critical | Codes ranked by their opening extrapolated to the target rate; checks, the no-eye verdict and a final dwell at zero errors. | Logic bench cases in which a lane at about 1e-4 ends in a failing status, at tt and ff_hot. | Ranking built: step 5 keeps the two widest codes at the 4e-3 contour, probes their zero-error edges and keeps the larger opening extrapolated to Q 7.03 (`doc/training.rst`), worst case 89.2 us. Own row `ctle_code_distance` not met: 5 at tt, 3 at ss_cold, 2 at ss_hot, 1 at ff_cold, 7 at ff_hot (CI), since the best code at 1e-12 is not among the finalists. The zero-error checks and the dwell follow with the release. |
+| N3 | A logic that keeps the lock code 8 passes the logic bench at every corner. | major | As N2's test, with a planted fault that keeps the lock code. | The logic bench's training cases count the trained model lane's errors over 102,400 bits a slicer and fail on any; a case holds the kept code within one of the model's best at 1e-12; `tests/test_trained_lane.py` (a lane at about 1e-4 fails); `tests/logic/test_logic_keep_lock_fault.py` applies `logic_ctle_keeps_lock.patch` on a lighter detector whose best code lies 4 from the lock code. | Built. The patch is caught ("kept CTLE code 8 lies 4 codes from code 4"). Two cases fail and are listed (`logic_failures`): the kept code 3 from the best at tt, and a mean past the DAC ending its rail in step 3; the unpatched logic keeps code 6 on the lighter detector, an expected failure. |
 | N4 | Light removed after training leaves STATUS done and LOCKED at 1; light lost in step 5 reads "no open eye", in step 1b "trim at a rail". | major | LOCKED falls, with no re-seed, after 16 errored words in a row; STATUS gains sticky loss-of-lock and loss-of-signal bits, cleared by writing 1; a free-running window of 128 words flags loss of signal when its ones fall outside the lock step's limits; a window at zero trims judges the light before every rail or no-eye verdict. | Logic bench cases "light lost after training", "light lost in step 5" and "light lost in step 1b", and the signal monitor's own cocotb tests (`tests/logic/test_logic_blocks.py`). | Built. The three cases pass, and the logic bench ran 28 cases with no failure (CI). |
 | N5 | The flow would check the 1 GHz to 500 MHz crossing over 1.0 ns, with a hold check that does not exist; the stock frontend stops at the package; the reset enters both domains unsynchronised. | major | clk500 generated from clk1g's falling edges with the divider's delay from the demux bench as its source latency, `d16` input delays on clk1g from the trees' clock-to-output, synthesis through slang, and one reset synchroniser in each clock domain. | `flow` bench with the rows `flow_*` and own row `flow_crossing_window`; the planted fault `flow_clk500_default_edges.patch`; `tests/test_flow.py` times both constraint files on one crossing in OpenSTA. | Built. Worst setup slack 224 ps and hold slack 21 ps over the slow and fast corners under a 5 % derate, the crossing checked over 507.31 ps, 0 ps off the lane's, with 348 ps of slack, and no violation left after routing (CI). The planted fault moves the window by 500 ps and is caught. The platform's DRC deck is not run, so `flow_drc` stays pending. |
-| N6 | The model's agreement is judged after the limiter, where a CTLE response from code 3 in place of code 8 moves the eye by 0.1 %. | major | The model starts as the lane does, and an own row compares the eye at the LA's input within 20 %. | Own row on the eye at CTLE3's output, lane against model. | Not built yet; the front end's margin work. |
+| N6 | The model's agreement is judged after the limiter, where a CTLE response from code 3 in place of code 8 moves the eye by 0.1 %. | major | The model starts as the lane does, and an own row compares the eye at the LA's input within 20 %. | Own row `model_agreement_la_input` on the eye at CTLE3's output, lane against model, same bits and measure, within 20 % at every corner. | Built. The compared model eyes start from the mean; `lane.model_la_input_error_pct` 1.06 % at tt, 2.91 % at ss_cold, 1.57 % at ss_hot, 0.21 % at ff_cold, 0.53 % at ff_hot (CI). CTLE code 3 in place of code 8 at ss_cold reads -59.4 % there against 5.3 % at the slicers; `tests/test_la_input_agreement.py`. |
 | N7 | Slicer O's instant was taken from CK falling, but CKB, which clocks it, rises 0.8 to 1.2 ps earlier. | minor | The lane times slicer O from CKB's rising crossings and slicer E from CK's. | `tests/test_lane_measure.py`: a CKB that leads CK's falling edge moves O's instant, and a CKB that never crosses fails. | Built. `lane_sampling_offset` from -0.021 UI at tt to -0.038 UI at ss_hot against 0.1 (CI), from -0.018 and -0.034 when O was timed from CK falling. |
 | N8 | CI's CPU time depends on the machine, and it passed its 200 CPU-minutes before the flow and two more faults. | major | Cut solver work, never a check or a corner; `doc/cpu_time.md` gives the lane's time alone beside CI's. | `/usr/bin/time` of `.ci/run` on a clean clone; `doc/cpu_time.md`. | Not met. CI took 229.1 CPU-minutes and 55.6 minutes on 8 cores, the flow 68.0 of them; without the flow and the two new faults it would have taken about 156, against 228.8 before. On two of this machine's cores CI took 119.8 minutes and 236.5 CPU-minutes. `make lane` alone took 7.8 CPU-minutes (`doc/cpu_time.md`). The miss and its attempts are in the pending list and the failure notes. |
-| N9 | On detectors at the low end of the slope range, or lighter than the nominal one, training ends in "no open eye" or "mean DAC at a rail". | critical | The CTLE's range and the training cover 5 to 10 dB per decade and a lighter detector at every corner. | Training cases on the model over that range, at tt and ff_hot. | Not built yet; the front end's margin work. |
+| N9 | On detectors at the low end of the slope range, or lighter than the nominal one, training ends in "no open eye" or "mean DAC at a rail". | critical | The CTLE's range and the training cover 5 to 10 dB per decade and a lighter detector at every corner. | Training cases on the model on three detectors of `tests/cases/detectors.json` (5 and 10 dB per decade at 16.3 dB, and 8 dB at 8 GHz), in the logic bench at tt and the model bench at tt and ff_hot, own row `detector_training`; step 3 calls a rail only where its search ran to the DAC's own end. | Built. tt: 3 of 3 ended done; ff_hot: 2 of 3 ended done (CI). |
+
+### Review of the plan for the margin and the release
+
+One reviewer read the plan for the front end's margin and the release against the findings above. P1 to P5 come from that reading.
+
+| Id | Failing case | Severity | Fix | Test or run | Built, latest result |
+|---|---|---|---|---|---|
+| P1 | With the whole chain's noise, ff_hot has Q about 2.5 at the LA's input, so the new noise alone, or zero-error training alone, ends training in a failing status there and takes `training_time` and the lane rows with it. | critical | The new noise lands in one change with the redesigned front end; the zero-error checks come after it. | `training_time` and the lane rows at every corner in CI. | Built. training_time 57.5 us, 52.7 us, 50.4 us, 48.5 us, 37.3 us and no lane error at any corner (CI). |
+| P2 | A final dwell and zero-error searches at every code pass 100 us. | major | Zero-error edges by a probe or two inward from the 4e-3 edges at the few best codes. | `tests/logic/test_logic_time.py` against the worst-case sum of `doc/training.rst`. | Built for the ranking: two finalists, worst case 89.2 us. The dwell follows with the release. |
+| P3 | The 200 uApp row may be out of reach with the first TIA. | major | A bound first: an ideal equaliser behind the measured TIA pair. | `make bound`, `doc/bound.md`, `tests/test_bound.py`. | Built. On the first front end the bound is Q 6.81 at ss_hot and 7.95 to 9.49 elsewhere; with half A's noise alone, Q 9.5, which the front end for margin takes by filtering half B. |
+| P4 | CI passes 200 CPU-minutes with the flow and two more faults. | major | The chain's `.noise` at four codes with interpolation; the layout fault stops after the floorplan. | `/usr/bin/time` of `.ci/run`; `doc/cpu_time.md`. | Not met: CI took 286.9 CPU-minutes (16,789.8 s user and 362.5 s system) and 72.1 minutes on 8 cores at commit 4b49941; pending as ci_cpu_time. |
+| P5 | Three planned tests could not fail: a crossing slack only printed, a keep-lock search at a corner whose best code is the lock code, an edge search one step short inside the CTLE tolerance. | major | An own row on the crossing's window; a lane whose best code lies 3 or more from the lock code; an own row on the kept code's distance from the best at every corner. | `flow_crossing_window`; `tests/logic/test_logic_keep_lock_fault.py`; `ctle_code_distance`. | Built. The layout fault moves the window by 500 ps; the keep-lock patch is caught on a lighter detector whose best code is 4; `ctle_code_distance` is pending. |
 
 ## Open items
 
@@ -398,23 +342,29 @@ These items stand open in the project's pending list, each with its reason; no r
 |---|---|
 | `kauri:spec:flow_drc` | the flow bench does not run the platform's KLayout DRC deck, so drc_errors is not printed; the detailed router leaves 0 violations. The deck did not finish on this block: it stayed in rule ACTIVE.W.2 until the out-of-memory killer stopped it at 15.8 GB after 36.8 CPU-minutes (flat), and stalled in the same rule in KLayout's hierarchical and tiled modes. It flags 41 errors on the platform's own gcd example, in stock cells, cell abutments and the power grid's vias (guide Logic flow, section Limits; failure notes, Logic flow) |
 
+### Rows that miss their limit
+
+| item | reason |
+|---|---|
+| `kauri:spec:ber_at_200uapp` | the model's BER estimate at 200 uApp on the trained codes, with the whole chain's noise from its .noise and 1 ps rms jitter, misses 1e-12 at four corners: -log10 BER 9.7 at tt, 8.5 at ss_hot, 5.7 at ff_cold and 3.8 at ff_hot, and meets it at ss_cold with 13.4 (model bench, schematic blocks, CI of commit 4b49941); the swing that reaches 1e-12 is 230.1 uApp at tt, 183.4 at ss_cold and 257.7 at ss_hot, and more than 300 at ff, against 2.3 to 5.2 before the redesign. The fast corners lose it to noise above 12 GHz, which no band limit holds: the chain's band is 12 to 14 GHz there. Three attempts (failure notes, Front end for margin): the redesign (TIA Rf 450 ohm, CTLE at twice the width, half B filtered), a band-limit capacitor at CTLE3 (dropped: the pole moves 2.25 times with rfac x cfac), CTLE3 on the code with lower zeros in CTLE1 and CTLE2. The bound behind an ideal equaliser is Q 6.81 at ss_hot with both TIA halves' noise and Q 9.5 with half A's alone (bound analysis) |
+| `kauri:spec:ctle_code_distance` | the CTLE search keeps a code 5 from the model's best at 1e-12 at tt (14 against 9), 3 at ss_cold (14 against 11), 2 at ss_hot (13 against 11) and 7 at ff_hot (5 against 12); 1 at ff_cold (model bench, CI of commit 4b49941). The search's two finalists come from the 4e-3 contour, whose opening grows with the code while the noise grows too, so the best code at 1e-12 is not among them; zero-error probes at every code would pass the 100 us of training_time (training guide, Time) |
+| `kauri:spec:detector_training` | at ff_hot the model's training on the slope_5db detector (5 dB per decade, 16.3 dB at 8 GHz) ends in "no open eye at any code" in step 5; slope_10db and the lighter detector end done there, and all three at tt (model bench). The fast corner's codes already sit near the top of the CTLE's range on the specification's detector, and the 5 dB per decade tail needs more low-frequency boost still; the CTLE's range was not widened in this work |
+| `kauri:faults:logic_ctle_timeout` | the planted step 5 time-out fault cannot be judged while logic_failures fails without it (two listed cases); the time-out case itself still catches it |
+| `kauri:spec:logic_failures` | 2 of 32 logic bench cases fail on the front end for margin, both listed misses: the kept CTLE code 14 lies 5 from the model's best at 1e-12, code 9, at phase 0 (as ctle_code_distance), and a mean photocurrent of 641 uA, past the mean DAC's 541 uA, ends "mean DAC at a rail" in step 3, not step 1, because step 1's coarse search crossed at mean DAC code 486. Both passed on the first front end with the first search, where the kept-code case did not exist; the lighter detector's case in tests/logic/test_logic_keep_lock_fault.py keeps code 6 against the best 4 and is marked as an expected failure |
+
 ### Parts of the specification not built yet
 
 | item | reason |
 |---|---|
 | `bench_measure_tests` | the clock and delaystep benches measure in ngspice's control language; their measurements have no known-answer tests of their own yet, only their checks on the patterns they carry |
+| `behavioural_lane` | the behavioural reference lane (tests/test_behavioural_lane.py, marked as an expected failure) makes 25 to 31 errors in 127 bits on the parents of the front end for margin, with a 46 mVppd eye at CTLE code 15: its sampling instant lies 0.44 to 0.50 UI from the eye's centre, and its delay line moves it by about 3.4 ps from code 10 to 63, so no code centres it. The transistor lane carries PRBS7 with no error at every corner |
 
 ### Figures that miss a budget
 
 | item | reason |
 |---|---|
-| `ci_cpu_time` | CI took 229.1 CPU-minutes (55.6 minutes on 8 cores, commit 9e73031) against 200, with the flow (68.0) and four faults (10.7): wireload 34.5, lane 36.3, offset 20.5, clock about 15, chainoffset 14.5 (doc/cpu_time.md); on 2 cores of this machine (taskset, commit c8e97bf) CI took 119.8 minutes and 236.5 CPU-minutes, and a machine twice as slow would need about 240; make lane alone took 7.8 CPU-minutes. Attempts: one BLAS thread a process, the TIA noise deck from gmin stepping, fewer benches at once (dropped); the block benches' solver work (delaystep 2 ps, offset source stepping, chainoffset iterations, la 1 ps); the model's decks and real poles; the flow's pin access found once, the scan store as a ring, and a die at 30 % utilisation (no gain) (failure notes, Sign-off time and Logic flow) |
-| `tia_bandwidth_300ua` | the TIA reaches 7.5 GHz at ss_hot with a 300 uA mean against the 8 GHz budget (8.2 GHz at 150 uA, the rows' mean); the model takes the measured response at both means (review L5) |
-| `tia_power_ff` | one TIA half takes 1.07 mW at ff_cold and 1.12 mW at ff_hot against the 1.0 mW budget (tia bench); 0.88 to 0.98 mW at tt and ss |
-| `crossed_ctle_gain_8g` | the CTLE's gain at 8 GHz at code 15 is 9.55 dB at ss_hot with every resistor and capacitor 20 % low, against the +10 dB budget at ss (make crossed); its peaking row holds there at 16.6 dB |
-| `wireload_slicer_resolution` | with every wire load doubled (make wireload, doc/wireload.md) the slicer resolves 1 mV in 54.2 ps at ss_hot and 41.3 ps at ss_cold against the 45 ps that slicer_resolution holds at one times the load (36.1 ps there); no attempt at a fix yet |
-| `wireload_demux_setup` | with every wire load doubled the retime flop's setup margin falls to 8.8 ps at ss_hot and 13.5 ps at ss_cold against the 15 ps that demux_setup_margin holds at tt (24.0 ps at tt), from the slower slicer above; no attempt at a fix yet |
-| `wireload_demux_ff_hot` | with every wire load doubled the demux bench at ff_hot stops on six wrong decisions of its untrimmed 1 mV slicer, so it gives no timing figure there; the trimmed wireload lane at ff_hot makes no error |
+| `lane_cpu_time` | the lane took 8.4 to 9.4 CPU-minutes a corner and the wireload lane 7.9 to 9.4 in CI of commit 4b49941 against the 8 CPU-minutes a corner of its budget (6.9 to 7.5 before the front end for margin): the CTLE stages at twice the width, the chain's .noise and the larger slicers; no attempt at a cut yet |
+| `ci_cpu_time` | CI took 286.9 CPU-minutes (72.1 minutes on 8 cores, commit 4b49941) against 200: the lanes and wireload lanes grew to 7.9 to 9.4 CPU-minutes a corner with the front end for margin, and the flow takes about 68; earlier attempts (one BLAS thread a process, solver cuts in the block benches, the model's decks, the flow's pin access, the scan store as a ring) are in the failure notes, Sign-off time and Logic flow; CI on 2 cores was not run on this commit |
 
 ## Plots
 
@@ -426,13 +376,9 @@ Detector model response at tt, drawn by `make detector`.
 
 Eye at the slicer inputs at tt, transistor lane, drawn by `make lane`.
 
-![Margin scan at tt, the logic on the lane model, beside the model's BER estimate](plots/scan_contour_tt.png)
+Missing: Margin scan at tt, the logic on the lane model, beside the model's BER estimate (`scan_contour_tt.png`), not drawn yet; `make scan` draws it.
 
-Margin scan at tt, the logic on the lane model, beside the model's BER estimate, drawn by `make scan`.
-
-![Bathtub at zero offset at tt, the logic on the lane model, beside the model's BER estimate](plots/scan_bathtub_tt.png)
-
-Bathtub at zero offset at tt, the logic on the lane model, beside the model's BER estimate, drawn by `make scan`.
+Missing: Bathtub at zero offset at tt, the logic on the lane model, beside the model's BER estimate (`scan_bathtub_tt.png`), not drawn yet; `make scan` draws it.
 
 ![Training on the lane model at tt](plots/training_tt.png)
 
