@@ -163,9 +163,9 @@ error count shows that the lane carries data, not a low error rate.
 
 The `wireload` rows come from the same lane with every wire load doubled, measured, fitted and trained again on
 those loads, on 127 bits of PRBS7 at each corner. `make wireload` sets every margin of the lane and its blocks at one
-and two times the wire load side by side in `doc/wireload.md`. That document was written before the slicer was
-resized (output equaliser 3 fins, latch NMOS 12 and PMOS 4, input and trim pairs 16) and has not been run again
-since. With every wire load doubled, the resized slicer resolves 1 mV in 37.4 ps at ss_hot and 37.6 ps at ss_cold
+and two times the wire load side by side in `doc/wireload.md`, which holds no run of the front end that ships.
+With every wire load doubled, the slicer as resized (output equaliser 3 fins, latch NMOS 12 and PMOS 4, input and
+trim pairs 16) resolves 1 mV in 37.4 ps at ss_hot and 37.6 ps at ss_cold
 (54.2 and 41.3 before) against the 45 ps of `slicer_resolution`, the retime flop keeps 20.3 ps of setup margin at
 ss_hot and 21.1 ps at ss_cold (8.8 and 13.5 before), and the demux bench gives a timing figure at ff_hot (setup
 37.3 ps, hold 37.1 ps), from single `slicer` and `demux` bench runs at two times the load. The demux bench now starts
@@ -304,13 +304,13 @@ and reason, and SIGNOFF FAIL means a row fails that is not listed there.
 | `doc/datasheet.md` | the datasheet, written by `make datasheet` from a sign-off run |
 | `doc/registers.rst` | the logic's register map |
 | `doc/flow.md` | the logic's OpenROAD flow, its constraints and its results |
-| `doc/scan.md` | the two-dimensional margin scan at tt against the model's BER estimate |
+| `doc/scan.md` | how to run the two-dimensional margin scan against the model's BER estimate; no run of the front end that ships |
 | `doc/training.rst` | the training sequence, its rules, its worst-case time, the margin scan and the logic's tests |
 | `doc/front_end.md` | the front end for margin: its design, its block budgets with their reasons, and its figures |
 | `doc/bound.md` | the best Q that the detector and TIA pair allow behind an ideal equaliser, written by `make bound` |
 | `doc/design_review.rst` | the findings of the reviews, with their fixes and the runs that cover them |
 | `doc/crossed_corners.md` | each block's shortest bench at the crossed corners |
-| `doc/wireload.md` | how each margin moves with every wire load doubled, at every corner |
+| `doc/wireload.md` | how to see each margin move with every wire load doubled; no run of the front end that ships |
 | `doc/lane_step.md` | the lane at its own time step against 1 ps, at every corner |
 | `doc/cpu_time.md` | the CPU minutes of every bench at each corner, against CI's budget |
 | `doc/failures.md` | each design failure met so far, with its cause and fix |
